@@ -1,0 +1,119 @@
+* Whole column over four lines from the sequencer
+.include ../spice/pixel3t.sp
+.include ../spice/colsink.sp
+.include ../spice/lvlshift.sp
+.include ../spice/cds.sp
+.include ../spice/ota.sp
+.include ../spice/cmfb.sp
+.include ../spice/bias.sp
+.include ../spice/column.sp
+
+.param vddpix=3.3
+.param code=4
+
+* Ramp the supplies up over 1 us
+vdda vdda_source 0 pwl(0 0 1u {vdd})
+rdda vdda_source vdda 1
+vpix vddpix_source 0 pwl(0 0 1u {vddpix})
+rpix vddpix_source vddpix 10
+ibias ibias_source ibias dc 5u
+vbias ibias_source 0 pwl(0 0 1u {vdd})
+
+* references
+vicm vicm_source 0 pwl(0 0 1u 0.70)
+ricm vicm_source vicm 100
+vrefp vrefp_source 0 pwl(0 0 1u 0.85)
+rrefp vrefp_source vrefp 100
+vrefn vrefn_source 0 pwl(0 0 1u 0.35)
+rrefn vrefn_source vrefn 100
+
+* Supply the row logic and the phase buffers apart, so the macro's power is its own
+vlogic vlogic 0 pwl(0 0 1u {vdd})
+vrow vrow 0 pwl(0 0 1u {vddpix})
+
+* clock, reset and line starts at 2, 10, 18 and 26 us
+vclock clock_source 0 pulse(0 {vdd} 0 1n 1n 19n 40n)
+rclock clock_source clock 200
+vreset reset_source 0 pwl(0 0 1.21u 0 1.211u {vdd})
+rreset reset_source reset 200
+vline line_source 0 pwl(0 0 1.98u 0 1.981u {vdd} 2.02u {vdd} 2.021u 0
++ 9.98u 0 9.981u {vdd} 10.02u {vdd} 10.021u 0
++ 17.98u 0 17.981u {vdd} 18.02u {vdd} 18.021u 0
++ 25.98u 0 25.981u {vdd} 26.02u {vdd} 26.021u 0)
+rline line_source line 200
+
+* sequencer through d_cosim, with explicit bridge delays
+ainputs [clock reset line] [clock_digital reset_digital line_digital] tologic
+.model tologic adc_bridge in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p
+asequencer [clock_digital reset_digital line_digital] [pixel_reset_digital sr_digital ss_digital orst_digital amp_digital valid_digital] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
+aoutputs [pixel_reset_digital sr_digital ss_digital orst_digital amp_digital valid_digital] [pixel_reset_logic sr_logic ss_logic orst_logic amp_logic valid_logic] toanalog
+.model toanalog dac_bridge out_low=0 out_high=1.2 out_undef=0.6 t_rise=1n t_fall=1n
+
+* phases to the macro's pins through kit buffers
+xbuffer_sr sr sr_logic vlogic 0 sg13g2_buf_1
+xbuffer_ss ss ss_logic vlogic 0 sg13g2_buf_1
+xbuffer_orst orst orst_logic vlogic 0 sg13g2_buf_1
+xbuffer_amp amp amp_logic vlogic 0 sg13g2_buf_1
+xbuffer_valid out_valid valid_logic vlogic 0 sg13g2_buf_1
+xbuffer_reset pixel_reset pixel_reset_logic vlogic 0 sg13g2_buf_1
+cvalid out_valid 0 5f
+
+* row logic: pixel reset at vddpix level, row select on
+xrow_shift pixel_reset pixel_rst pixel_rstb vlogic vrow 0 lvlshift
+vselect select_source 0 pwl(0 0 1u {vddpix})
+rselect select_source row 1k
+
+* Draw photocurrent out of the photodiode: line 1 small, line 2 twice full scale, line 3 as line 1, line 4 full scale
+ipd pd 0 pwl(0 0
++ 4.2u 0 4.21u 2n 6.2u 2n 6.21u 0
++ 12.2u 0 12.21u 9.9n 14.2u 9.9n 14.21u 0
++ 20.2u 0 20.21u 2n 22.2u 2n 22.21u 0
++ 28.2u 0 28.21u 4.9n 30.2u 4.9n 30.21u 0)
+
+* trim code from bench sources
+vtrim0 trim0_source 0 {1.2*(code-2*floor(code/2))}
+rtrim0 trim0_source trim0 1k
+vtrim1 trim1_source 0 {1.2*(floor(code/2)-2*floor(code/4))}
+rtrim1 trim1_source trim1 1k
+vtrim2 trim2_source 0 {1.2*floor(code/4)}
+rtrim2 trim2_source trim2 1k
+
+* pixel, macro and next-stage load
+xpixel vddpix pixel_rst row col pd 0 pixel3t
+xdut col outp outn sr ss amp orst trim0 trim1 trim2 vicm vrefp vrefn ibias vdda vddpix 0 column
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(col) v(vdda) v(vddpix) v(ibias) i(vdda) i(vpix)
+tran 2n 34u
+
+* Sample column and output levels in each line (line k starts at 2 + 8k us)
+let vod = v(outp) - v(outn)
+meas tran reset1 find v(col) at=3.99u
+meas tran signal1 find v(col) at=6.99u
+meas tran out1 find vod at=9.7u
+meas tran reset3 find v(col) at=19.99u
+meas tran signal3 find v(col) at=22.99u
+meas tran out3 find vod at=25.7u
+meas tran reset4 find v(col) at=27.99u
+meas tran signal4 find v(col) at=30.99u
+meas tran out4 find vod at=33.7u
+meas tran col_min_v min v(col) from=3u to=34u
+
+* Take the gain between the full-scale and the small line
+let swing3 = reset3 - signal3
+let swing4 = reset4 - signal4
+let gain = (out4 - out3) / (swing4 - swing3)
+let first_error_mv = abs(out1 - out3) * 1e3
+
+* Average the power of the fourth line from both supplies and the bias input
+let power_total = -i(vdda) * v(vdda) - i(vpix) * v(vddpix) + 5e-6 * v(ibias)
+meas tran power_avg avg power_total from=26u to=34u
+let power_uw = power_avg * 1e6
+let swing4_mv = swing4 * 1e3
+print gain first_error_mv power_uw col_min_v swing4_mv out1 out3 out4
+.endc
+.end

@@ -1,0 +1,141 @@
+* Boost loop gain of the OTA
+.include ../spice/ota.sp
+.include ../spice/cmfb.sp
+.include ../spice/bias.sp
+.include ../spice/cds.sp
+
+* supplies, bias and references
+Vvdda vdda 0 {vdd}
+Vvddpix vddpix 0 {vddpix}
+Ibias 0 ibias 5u
+Vvicm vicmsource 0 0.70
+Rvicm vicmsource vicm 100
+Vvrefp vrefpsource 0 0.85
+Rvrefp vrefpsource vrefp 100
+Vvrefn vrefnsource 0 0.35
+Rvrefn vrefnsource vrefn 100
+
+* column sink reference stand-in, its diode sits near 0.7 V
+Vsink sinksource 0 0.70
+Rsink sinksource iref 10k
+
+* reset configuration: orst high, sampling switches open
+Vorst orstsource 0 {vdd}
+Rorst orstsource orst 1k
+Vsr srsource 0 0
+Rsr srsource sr 1k
+Vsrb srbsource 0 {vddpix}
+Rsrb srbsource srb 1k
+Vss sssource 0 0
+Rss sssource ss 1k
+Vssb ssbsource 0 {vddpix}
+Rssb ssbsource ssb 1k
+Vsa sasource 0 0
+Rsa sasource sa 1k
+Vsab sabsource 0 {vddpix}
+Rsab sabsource sab 1k
+Vcol colsource 0 1.0
+Rcol colsource col 10k
+
+* trim code
+.param bit0=0 bit1=0 bit2=0
+Vt0 t0source 0 {bit0*vdd}
+Rt0 t0source trim0 1k
+Vt1 t1source 0 {bit1*vdd}
+Rt1 t1source trim1 1k
+Vt2 t2source 0 {bit2*vdd}
+Rt2 t2source trim2 1k
+
+* amplifier under test, output current sensed in series
+Xbias ibias vbnc vbpc iref vdda 0 bias
+Xota inp inn op on trim0 trim1 trim2 ibias vbnc vbpc vcmfb vdda 0 ota
+Xcmfb outp outn vrefp vrefn vcmfb ibias vdda 0 cmfb
+Xcds col sr srb ss ssb sa sab orst inp inn outp outn vicm vrefp vrefn vdda vddpix 0 cds
+Vsensep op outp 0
+Vsensen on outn 0
+XCLP outp 0 cap_cmim w=25.8u l=25.8u
+XCLN outn 0 cap_cmim w=25.8u l=25.8u
+
+* mirror node holds, opened for the operating point
+Vholda holdasource 0 0.6
+Rholda holdasource xota.da 1e12
+Vholdb holdbsource 0 0.6
+Rholdb holdbsource xota.db 1e12
+
+* tail hold keeps the drive at one mirror node out of the input pair
+Vholdt holdtsource 0 0.4
+Rholdt holdtsource xota.tail 1e12
+
+* output finger drain hold: puts M5 at the drain voltage of M3, so gm5 reads gm3
+Vholdx holdxsource 0 0.6
+Rholdx holdxsource xota.xp 1e12
+
+.control
+set num_threads=1
+set kmax = 0
+set kerror = 0
+foreach code 0 1 2 3 4 5 6 7
+  let b0 = $code - 2*floor($code/2)
+  let b1 = floor($code/2) - 2*floor($code/4)
+  let b2 = floor($code/4)
+  alterparam bit0 = $&b0
+  alterparam bit1 = $&b1
+  alterparam bit2 = $&b2
+  reset
+
+  * find the free operating point, then hold both mirror nodes there
+  alter rholda r = 1e12
+  alter rholdb r = 1e12
+  alter rholdx r = 1e12
+  alter rholdt r = 1e12
+  alter vholda acmag = 0
+  alter vholdb acmag = 0
+  op
+  let vda = v(xota.da)
+  let vdb = v(xota.db)
+  alter vholda dc = $&vda
+  alter vholdb dc = $&vdb
+  alter vholdx dc = $&vda
+  let vtail = v(xota.tail)
+  alter vholdt dc = $&vtail
+  alter rholda r = 1m
+  alter rholdb r = 1m
+  alter rholdx r = 1m
+  alter rholdt r = 1m
+
+  * read the device probes at the held point
+  op
+  let gm3 = @n.xota.xm3_1.nsg13_lv_pmos[gm] + @n.xota.xm3_2.nsg13_lv_pmos[gm] + @n.xota.xm3_3.nsg13_lv_pmos[gm] + @n.xota.xm3_4.nsg13_lv_pmos[gm] + @n.xota.xm3_5.nsg13_lv_pmos[gm] + @n.xota.xm3_6.nsg13_lv_pmos[gm] + @n.xota.xm3_7.nsg13_lv_pmos[gm] + @n.xota.xm3_8.nsg13_lv_pmos[gm] + @n.xota.xm3_9.nsg13_lv_pmos[gm] + @n.xota.xm3_10.nsg13_lv_pmos[gm] + @n.xota.xm3_11.nsg13_lv_pmos[gm] + @n.xota.xm3_12.nsg13_lv_pmos[gm] + @n.xota.xm3_13.nsg13_lv_pmos[gm] + @n.xota.xm3_14.nsg13_lv_pmos[gm] + @n.xota.xm3_15.nsg13_lv_pmos[gm] + @n.xota.xm3_16.nsg13_lv_pmos[gm] + @n.xota.xm3_17.nsg13_lv_pmos[gm] + @n.xota.xm3_18.nsg13_lv_pmos[gm] + @n.xota.xm3_19.nsg13_lv_pmos[gm] + @n.xota.xm3_20.nsg13_lv_pmos[gm]
+  let gm23base = @n.xota.xm23_1.nsg13_lv_pmos[gm] + @n.xota.xm23_2.nsg13_lv_pmos[gm] + @n.xota.xm23_3.nsg13_lv_pmos[gm] + @n.xota.xm23_4.nsg13_lv_pmos[gm] + @n.xota.xm23_5.nsg13_lv_pmos[gm] + @n.xota.xm23_6.nsg13_lv_pmos[gm] + @n.xota.xm23_7.nsg13_lv_pmos[gm] + @n.xota.xm23_8.nsg13_lv_pmos[gm]
+  let gm23seg = @n.xota.xm23s0_1.nsg13_lv_pmos[gm] + @n.xota.xm23s1_1.nsg13_lv_pmos[gm] + @n.xota.xm23s1_2.nsg13_lv_pmos[gm] + @n.xota.xm23s2_1.nsg13_lv_pmos[gm] + @n.xota.xm23s2_2.nsg13_lv_pmos[gm] + @n.xota.xm23s2_3.nsg13_lv_pmos[gm] + @n.xota.xm23s2_4.nsg13_lv_pmos[gm]
+  let kprobe = (gm23base + gm23seg)/gm3
+  set kp = $&kprobe
+
+  * drive db, read the boost current at da
+  alter vholdb acmag = 1
+  ac lin 1 1k 1k
+  let gm23 = abs(real(i(vholda)))
+  set gmboost = $&gm23
+
+  * drive da, read the output finger current
+  alter vholdb acmag = 0
+  alter vholda acmag = 1
+  ac lin 1 1k 1k
+  let gm5 = abs(real(i(vholdx)))
+  let k = $gmboost/gm5
+  echo k_code$code = $&k
+  let kerr = 100*abs(k/$kp - 1)
+  echo kprobe_code$code = $kp error_pct $&kerr
+  if k > $kmax
+    set kmax = $&k
+  end
+  if ($code = 0) | ($code = 7)
+    if kerr > $kerror
+      set kerror = $&kerr
+    end
+  end
+end
+echo k_max = $kmax
+echo k_probe_error_pct = $kerror
+.endc
+.end

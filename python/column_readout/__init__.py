@@ -1,0 +1,1 @@
+"""Measurement, sizing and trim code of the column readout macro."""

@@ -1,0 +1,222 @@
+"""Production trim of the column gain"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from .results import ResultError, figures
+from .search import CODES, SearchError, column_gain, gain_error_pct, nearest_code
+
+ROOT = Path(__file__).resolve().parents[2]
+TRIM_TEMP = 27.0
+TRIM_VDD = 1.20
+TRIM_VDDPIX = 3.3
+RESET_LEVEL = 1.45
+SWINGS = (0.025, 0.225)
+CYCLE_US = 5.0
+VICM_TOLERANCE_MV = 5.0
+
+
+class TrimError(RuntimeError):
+    pass
+
+
+def cycle_sources(swings):
+    """PWL text of the column source and the four phases for one sampling cycle a swing."""
+    column, sr, ss, orst, amp = [(0, RESET_LEVEL)], [(0, 0)], [(0, 0)], [(0, 1.2)], [(0, 0)]
+    edge = 2e-3
+
+    def pulse(wave, start, stop, high=1.2, low=0.0):
+        wave += [(start, low), (start + edge, high), (stop, high), (stop + edge, low)]
+
+    for k, swing in enumerate(swings):
+        t0 = k * CYCLE_US
+        column += [(t0 + 1.1, RESET_LEVEL), (t0 + 1.15, RESET_LEVEL - swing), (t0 + 4.9, RESET_LEVEL - swing), (t0 + 4.95, RESET_LEVEL)]
+        pulse(sr, t0 + 0.2, t0 + 1.0)
+        pulse(ss, t0 + 1.3, t0 + 2.1)
+        pulse(orst, t0 + 2.14, t0 + 4.80, high=0.0, low=1.2)
+        pulse(amp, t0 + 2.18, t0 + 4.84)
+
+    def text(wave, scale=1.0):
+        return " ".join(f"{time:.4f}u {value * scale:.4f}" for time, value in wave)
+
+    return {"col": text(column), "sr": text(sr), "ss": text(ss), "orst": text(orst), "amp": text(amp)}
+
+
+def transient_deck(header, netlist, codes, temp=None, vdd=None, vddpix=None):
+    """Deck that runs one two-swing transient for each code and prints each swing's output."""
+    waves = cycle_sources(SWINGS)
+    stop = CYCLE_US * len(SWINGS)
+    lines = [
+        "* column gain at two pixel swings",
+        f".include {header}",
+        *([f".temp {temp}"] if temp is not None else []),
+        *([f".param vdd={vdd}"] if vdd is not None else []),
+        *([f".param vddpix={vddpix}"] if vddpix is not None else []),
+        ".param code=0",
+        f".include {netlist}",
+        f".include {ROOT}/spice/column.sp",
+        "vdda vdda_source 0 {vdd}",
+        "rdda vdda_source vdda 1",
+        "vpix vddpix_source 0 {vddpix}",
+        "rpix vddpix_source vddpix 10",
+        "ibias vdda ibias dc 5u",
+        "vicm vicm 0 0.70",
+        "vrefp vrefp 0 0.85",
+        "vrefn vrefn 0 0.35",
+        f"vcol col_source 0 pwl({waves['col']})",
+        "rcol col_source col 20k",
+        *(f"v{name} {name}_source 0 pwl({waves[name]})\nr{name} {name}_source {name} 1k" for name in ("sr", "ss", "orst", "amp")),
+        *(f"vtrim{bit} trim{bit} 0 {{1.2*(floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)}))}}" for bit in range(3)),
+        "xdut col outp outn sr ss amp orst trim0 trim1 trim2 vicm vrefp vrefn ibias vdda vddpix 0 column",
+        ".control",
+        "set num_threads=1",
+        "save v(outp) v(outn) v(col)",
+    ]
+    for code in codes:
+        lines += [f"alterparam code={code}", "reset", f"tran 5n {stop}u"]
+        for k in range(len(SWINGS)):
+            t0 = k * CYCLE_US
+            lines += [
+                f"meas tran c{code}_reset_{k} find v(col) at={t0 + 0.99}u",
+                f"meas tran c{code}_signal_{k} find v(col) at={t0 + 2.09}u",
+                f"meas tran c{code}_outp_{k} find v(outp) at={t0 + 4.7}u",
+                f"meas tran c{code}_outn_{k} find v(outn) at={t0 + 4.7}u",
+            ]
+        lines.append("destroy all")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def open_loop_deck(header, netlist, code):
+    """Deck for the open-loop DC gain in the amplify configuration, outputs at both amplify extremes.
+
+    A bench-only servo drives each summing node through 1 TOhm, far above every impedance that matters, and sets
+    outp - outn to the target and the input common mode to vicm. The gain is the output step over the input step.
+    """
+    return "\n".join([
+        "* open-loop DC gain with the summing-node servo",
+        f".include {header}",
+        f".include {netlist}",
+        "vdda vdda_source 0 {vdd}",
+        "rdda vdda_source vdda 1",
+        "vpix vddpix_source 0 {vddpix}",
+        "rpix vddpix_source vddpix 10",
+        "ibias vdda ibias dc 5u",
+        "vicm vicm 0 0.70",
+        "vrefp vrefp 0 0.85",
+        "vrefn vrefn 0 0.35",
+        "vcol col 0 1.45",
+        "vsa sa 0 {vddpix}",
+        "vsab sab 0 0",
+        "vsr sr 0 0",
+        "vsrb srb 0 {vddpix}",
+        "vss ss 0 0",
+        "vssb ssb 0 {vddpix}",
+        "vorst orst 0 0",
+        *(f"vtrim{bit} trim{bit} 0 {1.2 * ((code >> bit) & 1)}" for bit in range(3)),
+        "vtarget target 0 -0.5",
+        "bservop servop 0 v = 0.7 + 5e4*(v(target) - v(outp) + v(outn)) + 1e5*(1.4 - v(inp) - v(inn))/2",
+        "bservon servon 0 v = 0.7 - 5e4*(v(target) - v(outp) + v(outn)) + 1e5*(1.4 - v(inp) - v(inn))/2",
+        "rservop servop inp 1e12",
+        "rservon servon inn 1e12",
+        "xcds col sr srb ss ssb sa sab orst inp inn outp outn vicm vrefp vrefn vdda vddpix 0 cds",
+        "xota inp inn outp outn trim0 trim1 trim2 ibias vbnc vbpc vcmfb vdda 0 ota",
+        "xcmfb outp outn vrefp vrefn vcmfb ibias vdda 0 cmfb",
+        "xbias ibias vbnc vbpc iref_sink vdda 0 bias",
+        "xsink col iref_sink 0 colsink",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let low_in = v(inp)-v(inn)",
+        "let low_out = v(outp)-v(outn)",
+        "let low_cm = (v(inp)+v(inn))/2",
+        "echo open_low_in = $&low_in",
+        "echo open_low_out = $&low_out",
+        "echo open_low_cm = $&low_cm",
+        "alter vtarget dc=0.5",
+        "op",
+        "let high_in = v(inp)-v(inn)",
+        "let high_out = v(outp)-v(outn)",
+        "let high_cm = (v(inp)+v(inn))/2",
+        "echo open_high_in = $&high_in",
+        "echo open_high_out = $&high_out",
+        "echo open_high_cm = $&high_cm",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def simulate(deck, folder, name):
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(deck)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    (Path(folder) / f"{name}.log").write_text(text)
+    bad = [line for line in text.splitlines()
+           if re.match(r"\s*(Error|ERROR|Fatal)\b|.*[Tt]imestep too small|.*simulation\(s\) aborted", line)]
+    if done.returncode != 0 or bad:
+        raise TrimError(f"ngspice failed in {name}: " + (bad[0] if bad else f"exit code {done.returncode}"))
+    return text
+
+
+def gains_of(text, codes):
+    names = [f"c{code}_{part}_{k}" for code in codes for part in ("reset", "signal", "outp", "outn") for k in range(len(SWINGS))]
+    values = figures(text, names)
+    gains = {}
+    for code in codes:
+        swing = [values[f"c{code}_reset_{k}"] - values[f"c{code}_signal_{k}"] for k in range(len(SWINGS))]
+        out = [values[f"c{code}_outp_{k}"] - values[f"c{code}_outn_{k}"] for k in range(len(SWINGS))]
+        gains[code] = column_gain(out[0], out[1], swing[0], swing[1])
+    return gains
+
+
+def open_loop_gain_db(text):
+    import math
+
+    values = figures(text, ["open_low_out", "open_high_out", "open_low_in", "open_high_in", "open_low_cm", "open_high_cm"])
+    for side in ("low", "high"):
+        miss = abs(values[f"open_{side}_cm"] - 0.70) * 1e3
+        if miss > VICM_TOLERANCE_MV:
+            raise TrimError(f"the summing nodes sit {miss:.1f} mV from vicm at the {side} extreme, so the amplifier is not in its amplify state")
+    step_in = values["open_high_in"] - values["open_low_in"]
+    step_out = values["open_high_out"] - values["open_low_out"]
+    if step_in == 0 or step_out / step_in <= 0:
+        raise TrimError(f"the open-loop gain is not positive: {step_out} V out for {step_in} V in")
+    return 20 * math.log10(step_out / step_in)
+
+
+def main():
+    try:
+        header, netlist, folder = (os.environ[f"SIGNOFF_{name}"] for name in ("HEADER", "NETLIST", "DIR"))
+    except KeyError as error:
+        print(f"Error: {error.args[0]} is not set; run this through signoff", file=sys.stderr)
+        return 2
+    try:
+        # Search at the trim point
+        print(f"trim: searching codes at {TRIM_TEMP:g} C, {TRIM_VDD:g} V", flush=True)
+        text = simulate(transient_deck(header, netlist, CODES, TRIM_TEMP, TRIM_VDD, TRIM_VDDPIX), folder, "search")
+        gains = gains_of(text, CODES)
+        for code, gain in gains.items():
+            print(f"trim_gain_code{code} = {gain:.6f}")
+        code = nearest_code(gains)
+
+        # Measure the chosen code at the corner
+        print(f"trim: code {code} at the corner", flush=True)
+        corner_gain = gains_of(simulate(transient_deck(header, netlist, [code]), folder, "corner"), [code])[code]
+        dcgain = open_loop_gain_db(simulate(open_loop_deck(header, netlist, code), folder, "open_loop"))
+    except (TrimError, ResultError, SearchError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    print(f"code = {code}")
+    print(f"trim_point_gain = {gains[code]:.6f}")
+    print(f"corner_gain = {corner_gain:.6f}")
+    print(f"gain_error_pct = {gain_error_pct(corner_gain):.4f}")
+    print(f"dcgain_db = {dcgain:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,34 @@
+* Resistive-sense CMFB amplifier
+.subckt cmfb outp outn vrefp vrefn vcmfb vbn vdda vss
+
+* output sense divider
+XRSP outp sense vss rhigh w=0.5u l=741u b=0 $ Rs 2.4 MOhm, so Rs || Rout gives A0 above 50 dB hot at code 7
+XRSN outn sense vss rhigh w=0.5u l=741u b=0 $ Rs 2.4 MOhm, so Rs || Rout gives A0 above 50 dB hot at code 7
+XCSP outp sense cap_cmim w=8u l=8u $ Cc 0.1 pF, zero at 0.7 MHz keeps the CM loop fast
+XCSN outn sense cap_cmim w=8u l=8u $ Cc 0.1 pF, zero at 0.7 MHz keeps the CM loop fast
+
+* reference divider, a copy of the sense divider
+XRRP vrefp ref vss rhigh w=0.5u l=741u b=0 $ matches Rs, 0.1 uA from the references
+XRRN vrefn ref vss rhigh w=0.5u l=741u b=0 $ matches Rs
+XCRP vrefp ref cap_cmim w=8u l=8u $ matches Cc
+XCRN vrefn ref cap_cmim w=8u l=8u $ matches Cc
+
+* error pair and tail
+XMC1 d1 sense ct vss sg13_lv_nmos w=8u l=2u ng=4 as=1.74p ad=1.16p ps=13.74u pd=9.16u $ 4 uA at 0.5 uA/um, weak inversion, Vgs near 0.38 V
+XMC2 d2 ref ct vss sg13_lv_nmos w=8u l=2u ng=4 as=1.74p ad=1.16p ps=13.74u pd=9.16u $ 4 uA at 0.5 uA/um, weak inversion
+XMC0 ct vbn vss vss sg13_lv_nmos w=8u l=1u ng=8 as=1.45p ad=1.16p ps=12.9u pd=10.32u $ 8 bias units, 8 uA tail
+
+* loads and current output
+XMC3 d1 d1 vdda vdda sg13_lv_pmos w=2u l=0.5u ng=2 as=0.58p ad=0.29p ps=5.16u pd=2.58u $ 4 uA diode, pole near 1 GHz
+XMC4 d2 d2 vdda vdda sg13_lv_pmos w=2u l=0.5u ng=2 as=0.58p ad=0.29p ps=5.16u pd=2.58u $ balances the pair
+XMC5 vcmfb d1 vdda vdda sg13_lv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ half of XMC3, 2 uA output
+XMC6 vcmfb vcmfb vss vss sg13_lv_nmos w=1.8u l=2u ng=2 as=0.52p ad=0.26p ps=4.96u pd=2.48u $ 2 uA, 1:2.2 to each steered sink centres the output CM over the codes
+
+* estimated wire load
+CWSENSE sense vss 4f
+CWREF ref vss 4f
+CWCT ct vss 2f
+CWD1 d1 vss 2f
+CWD2 d2 vss 2f
+CWCMFB vcmfb vss 4f
+.ends cmfb
