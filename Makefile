@@ -25,7 +25,7 @@ build/tables/gmid_sg13_lv_nmos.csv: scripts/gmid_tables.py python/column_readout
 	$(PYTHON) scripts/gmid_tables.py --out build/tables
 
 build/tables/switch_delay.csv: scripts/switch_table.py python/column_readout/kit.py
-	$(PYTHON) scripts/switch_table.py --out build/tables
+	$(PYTHON) scripts/switch_table.py --out $@
 
 # Compile the sequencer for the ngspice co-simulation
 rtl: build/rtl/sequencer.vvp

@@ -11,10 +11,11 @@
 .param vddpix=3.3
 .param code=4
 
-* Ramp the supplies up over 1 us
+* Ramp the analog supply, bias and references up over 1 us with vddpix already up. A pixel supply that ramps
+* under a floating photodiode leaves ngspice on femtosecond steps at the fast corner.
 vdda vdda_source 0 pwl(0 0 1u {vdd})
 rdda vdda_source vdda 1
-vpix vddpix_source 0 pwl(0 0 1u {vddpix})
+vpix vddpix_source 0 {vddpix}
 rpix vddpix_source vddpix 10
 ibias ibias_source ibias dc 5u
 vbias ibias_source 0 pwl(0 0 1u {vdd})
@@ -29,7 +30,7 @@ rrefn vrefn_source vrefn 100
 
 * Supply the row logic and the phase buffers apart, so the macro's power is its own
 vlogic vlogic 0 pwl(0 0 1u {vdd})
-vrow vrow 0 pwl(0 0 1u {vddpix})
+vrow vrow 0 {vddpix}
 
 * clock, reset and line starts at 2, 10, 18 and 26 us
 vclock clock_source 0 pulse(0 {vdd} 0 1n 1n 19n 40n)
@@ -61,7 +62,7 @@ cvalid out_valid 0 5f
 
 * row logic: pixel reset at vddpix level, row select on
 xrow_shift pixel_reset pixel_rst pixel_rstb vlogic vrow 0 lvlshift
-vselect select_source 0 pwl(0 0 1u {vddpix})
+vselect select_source 0 {vddpix}
 rselect select_source row 1k
 
 * Draw photocurrent out of the photodiode: line 1 small, line 2 twice full scale, line 3 as line 1, line 4 full scale

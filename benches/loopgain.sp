@@ -46,17 +46,16 @@ Rt1 t1source trim1 1k
 Vt2 t2source 0 {bit2*vdd}
 Rt2 t2source trim2 1k
 
-* amplifier under test, output current sensed in series
+* amplifier under test and next-stage loads
 Xbias ibias vbnc vbpc iref vdda 0 bias
-Xota inp inn op on trim0 trim1 trim2 ibias vbnc vbpc vcmfb vdda 0 ota
+Xota inp inn outp outn trim0 trim1 trim2 ibias vbnc vbpc vcmfb vdda 0 ota
 Xcmfb outp outn vrefp vrefn vcmfb ibias vdda 0 cmfb
 Xcds col sr srb ss ssb sa sab orst inp inn outp outn vicm vrefp vrefn vdda vddpix 0 cds
-Vsensep op outp 0
-Vsensen on outn 0
 XCLP outp 0 cap_cmim w=25.8u l=25.8u
 XCLN outn 0 cap_cmim w=25.8u l=25.8u
 
 * mirror node holds, opened for the operating point
+* These reach the OTA's inner nets by name, so a drawn OTA must label da, db, tail and xp.
 Vholda holdasource 0 0.6
 Rholda holdasource xota.da 1e12
 Vholdb holdbsource 0 0.6

@@ -51,8 +51,13 @@ cloadn outn 0 1p
 * Hold the summing nodes through noiseless 1 TOhm resistors from a bench servo that sets outp - outn to the
 * dark level and the input common mode to vicm: in the amplify phase the inputs touch only capacitors and off
 * switches, so .op has no point without it, and their leakage alone would move a passive divider by volts.
-bservop servop 0 v = 0.7 + 500*(-0.5 - v(outp) + v(outn)) + 1000*(1.4 - v(inp) - v(inn))/2
-bservon servon 0 v = 0.7 - 500*(-0.5 - v(outp) + v(outn)) + 1000*(1.4 - v(inp) - v(inn))/2
+* A 1 F filter keeps the servo out of the noise band.
+bservop servop_drive 0 v = 0.7 + 5e4*(-0.5 - v(outp) + v(outn)) + 1e5*(1.4 - v(inp) - v(inn))/2
+bservon servon_drive 0 v = 0.7 - 5e4*(-0.5 - v(outp) + v(outn)) + 1e5*(1.4 - v(inp) - v(inn))/2
+rfilterp servop_drive servop 1 noisy=0
+rfiltern servon_drive servon 1 noisy=0
+cfilterp servop 0 1
+cfiltern servon 0 1
 rservop servop inp 1e12 noisy=0
 rservon servon inn 1e12 noisy=0
 

@@ -61,6 +61,7 @@ XCLP outp 0 cap_cmim w=25.8u l=25.8u
 XCLN outn 0 cap_cmim w=25.8u l=25.8u
 
 * differential drive of the bottom plates, connected only for the signal run
+* These reach the CDS network's inner nets by name, which holds while it stays a schematic.
 Vplates platessource 0 1.0 ac 0
 Vplater platersource 0 1.0 ac 0
 Rplates platessource xcds.bottoms 1e12

@@ -6,7 +6,7 @@ XMB0 ibias ibias vss vss sg13_lv_nmos w=5u l=1u ng=5 as=0.87p ad=0.58p ps=7.74u 
 
 * PMOS reference
 XMB1 vbpx ibias vss vss sg13_lv_nmos w=1.1u l=1u ng=1 as=0.32p ad=0.32p ps=2.78u pd=2.78u $ 1.1 units, trimmed for 1.0 uA at tt under its cascode
-XMB1C vbp vbnc vbpx vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ cascode, keeps DIBL of XMB1 out of iref_sink
+XMB1C vbp vbpc vbpx vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ cascode against DIBL of XMB1; gate on vbpc, outside the vbp-vbnc loop, so the reference starts
 XMBP vbp vbp vdda vdda sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ 0.5 uA/um, weak inversion, long L for output resistance
 
 * column sink reference

@@ -1,7 +1,7 @@
 * CDS sampling network
 
-* Size the feedback caps for CS/Cf = 4 (1 + et) with et = 1.0 %. Retune et here.
-.param cf_w=12.79u cf_l=12.79u
+* Size the feedback caps for CS/Cf = 4 (1 + et) with et = 0.8 %. Retune et here.
+.param cf_w=12.805u cf_l=12.805u
 
 .subckt cds col sr srb ss ssb sa sab orst inp inn outp outn vicm vrefp vrefn vdda vddpix vss
 
@@ -10,7 +10,7 @@ XCR inn bottomr cap_cmim w=25.77u l=25.77u  $ 1.00 pF at 1.5 fF/um2 plus edge, r
 XCS inp bottoms cap_cmim w=25.77u l=25.77u  $ 1.00 pF, signal sample, same drawing as CR
 
 * Feedback caps
-XCFP inn outp cap_cmim w={cf_w} l={cf_l}  $ 0.2475 pF, CS/Cf = 4.04 sets et = 1 %
+XCFP inn outp cap_cmim w={cf_w} l={cf_l}  $ 0.248 pF, CS/Cf = 4.03 puts the typical trim code mid-range
 XCFN inp outn cap_cmim w={cf_w} l={cf_l}  $ same drawing as Cf+
 
 * Reset sample switch

@@ -19,6 +19,18 @@ CYCLE_US = 5.0
 VICM_TOLERANCE_MV = 5.0
 
 
+SUPPLIES = [
+    "vdda vdda_source 0 {vdd}",
+    "rdda vdda_source vdda 1",
+    "vpix vddpix_source 0 {vddpix}",
+    "rpix vddpix_source vddpix 10",
+    "ibias vdda ibias dc 5u",
+    "vicm vicm 0 0.70",
+    "vrefp vrefp 0 0.85",
+    "vrefn vrefn 0 0.35",
+]
+
+
 class TrimError(RuntimeError):
     pass
 
@@ -58,14 +70,7 @@ def transient_deck(header, netlist, codes, temp=None, vdd=None, vddpix=None):
         ".param code=0",
         f".include {netlist}",
         f".include {ROOT}/spice/column.sp",
-        "vdda vdda_source 0 {vdd}",
-        "rdda vdda_source vdda 1",
-        "vpix vddpix_source 0 {vddpix}",
-        "rpix vddpix_source vddpix 10",
-        "ibias vdda ibias dc 5u",
-        "vicm vicm 0 0.70",
-        "vrefp vrefp 0 0.85",
-        "vrefn vrefn 0 0.35",
+        *SUPPLIES,
         f"vcol col_source 0 pwl({waves['col']})",
         "rcol col_source col 20k",
         *(f"v{name} {name}_source 0 pwl({waves[name]})\nr{name} {name}_source {name} 1k" for name in ("sr", "ss", "orst", "amp")),
@@ -100,14 +105,7 @@ def open_loop_deck(header, netlist, code):
         "* open-loop DC gain with the summing-node servo",
         f".include {header}",
         f".include {netlist}",
-        "vdda vdda_source 0 {vdd}",
-        "rdda vdda_source vdda 1",
-        "vpix vddpix_source 0 {vddpix}",
-        "rpix vddpix_source vddpix 10",
-        "ibias vdda ibias dc 5u",
-        "vicm vicm 0 0.70",
-        "vrefp vrefp 0 0.85",
-        "vrefn vrefn 0 0.35",
+        *SUPPLIES,
         "vcol col 0 1.45",
         "vsa sa 0 {vddpix}",
         "vsab sab 0 0",
