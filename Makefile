@@ -7,7 +7,7 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)/python
 
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
 .PHONY: all install tables rtl column test signoff pending check clean

@@ -68,6 +68,13 @@ CMFB common-mode error
    The CMFB left a 20 mV systematic output common-mode error from its finite gain. A sink ratio of 1:2.2 centres it
    over the codes.
 
+Common-mode excursion during the step
+   The output common mode moved 58.1 mV during the 1 V step at the slow corner and code 7, against the 50 mV that
+   the plan budgets. Part of it is the CMFB's static error, which moves the final common mode by up to 22 mV
+   across the codes. Doubling the CMFB sense capacitance to 0.2 pF brings the excursion to 54.9 mV, raises the
+   common-mode phase margin from 71 deg to 78 deg and slows the differential settling from 275 ns to 297 ns. The
+   row stays open.
+
 Parameter named ln
    A .param named ln collides with ngspice's ln() and gives "Undefined parameter". It was renamed.
 

@@ -32,7 +32,7 @@ First review
      - B = 1, every mirror, boost and segment device one PMOS finger of 0.4/0.3 um, k from 0.40 to 0.75 in steps
        of 0.05.
      - stability bench: mirror pole at code 7 is 55 MHz slow, 62 MHz tt, against a crossover of 9.1 to 9.6 MHz;
-       smallest DM phase margin 82.8 deg. The extracted run waits for the layout.
+       smallest DM phase margin 83.3 deg. The extracted run waits for the layout.
    * - R3
      - Narrow segment fingers change k with the corner, and mismatch can push one column past 0.9.
      - Breaks loop_gain and the function
@@ -57,7 +57,7 @@ First review
        by 0.16 V at the slow corner.
      - Erodes settling margin
      - Long-L NMOS CMFB pair with an 8 uA tail, and most of M7/M8 steered by the CMFB.
-     - settle bench, cm_excursion_mv at every code: 58.1 mV at slow and code 7 misses the 50 mV target, and the
+     - settle bench, cm_excursion_mv at every code: 54.9 mV at slow and code 7 misses the 50 mV target, and the
        row settle_cm_excursion stands open
    * - R7
      - Between orst opening and amp closing, the OTA sits in feedback with floating bottom plates at a feedback
@@ -65,7 +65,7 @@ First review
      - Erodes margin
      - amp closes one clock after orst opens, and orst closes one clock before amp opens. The stability bench adds
        the hold configuration.
-     - stability bench, pm_hold_deg at code 7: 57.2 deg slow, 57.9 deg tt, 57.8 deg fast
+     - stability bench, pm_hold_deg at code 7: 59.0 deg slow, 59.7 deg tt, 59.6 deg fast
    * - R8
      - A sink sized for a 0.5 V floor drops out when the column reaches 0.31 V at full swing at the slow corner.
      - Breaks function at slow
@@ -105,7 +105,7 @@ Second review
      - Hides a gain_error miss
      - Two rows of the project's own run the trim bench with the code chosen at 27 C and 1.20 V, measured at
        85 C and 1.14 V, at every process corner.
-     - trim bench, gain_error_hot_low_supply: -0.39% worst (fast); dc_gain_hot_low_supply: 52.0 dB worst (tt).
+     - trim bench, gain_error_hot_low_supply: -0.38% worst (fast); dc_gain_hot_low_supply: 52.0 dB worst (tt).
        The recorded sweep over all four supply and temperature extremes is not run yet.
    * - S3
      - The sequencer runs free from the clock, so a pause between frames that is no multiple of 200 clocks puts

@@ -4,14 +4,14 @@
 * output sense divider
 XRSP outp sense vss rhigh w=0.5u l=741u b=0 $ Rs 2.4 MOhm, so Rs || Rout gives A0 above 50 dB hot at code 7
 XRSN outn sense vss rhigh w=0.5u l=741u b=0 $ Rs 2.4 MOhm, so Rs || Rout gives A0 above 50 dB hot at code 7
-XCSP outp sense cap_cmim w=8u l=8u $ Cc 0.1 pF, zero at 0.7 MHz keeps the CM loop fast
-XCSN outn sense cap_cmim w=8u l=8u $ Cc 0.1 pF, zero at 0.7 MHz keeps the CM loop fast
+XCSP outp sense cap_cmim w=11.3u l=11.3u $ Cc 0.2 pF, zero near 0.35 MHz speeds the CM loop through the step
+XCSN outn sense cap_cmim w=11.3u l=11.3u $ Cc 0.2 pF, same as the outp side
 
 * reference divider, a copy of the sense divider
 XRRP vrefp ref vss rhigh w=0.5u l=741u b=0 $ matches Rs, 0.1 uA from the references
 XRRN vrefn ref vss rhigh w=0.5u l=741u b=0 $ matches Rs
-XCRP vrefp ref cap_cmim w=8u l=8u $ matches Cc
-XCRN vrefn ref cap_cmim w=8u l=8u $ matches Cc
+XCRP vrefp ref cap_cmim w=11.3u l=11.3u $ matches Cc
+XCRN vrefn ref cap_cmim w=11.3u l=11.3u $ matches Cc
 
 * error pair and tail
 XMC1 d1 sense ct vss sg13_lv_nmos w=8u l=2u ng=4 as=1.74p ad=1.16p ps=13.74u pd=9.16u $ 4 uA at 0.5 uA/um, weak inversion, Vgs near 0.38 V

@@ -33,27 +33,26 @@ not drawn yet, so no figure comes from an extracted layout. The runs are named i
 |---|---|---|---|---|
 | column gain, whole column at typical, code 4 | 3.90 to 4.10 | 4.003 | tt | column |
 | column gain, whole column, code 4 | 3.80 to 4.20 | 3.953 | fast | column |
-| first line after power-up against the same level two lines later | at most 1 mV | 0.51 mV | slow | column |
+| first line after power-up against the same level two lines later | at most 1 mV | 0.55 mV | slow | column |
 | open-loop differential DC gain at the trimmed code | at least 50 dB | 52.6 dB | fast | trim |
 | column gain error after trim | within 0.75% | -0.31% | fast | trim |
 | local loop gain gm23/gm3, largest over codes | at most 0.9 | 0.750 | slow | loopgain |
-| phase margin, differential, smallest over codes | at least 55 deg | 82.8 deg | slow | stability |
-| phase margin, common mode, smallest over codes | at least 55 deg | 71.0 deg | fast | stability |
-| settling to 0.1% of a 1 V step into 1 pF, slowest code | at most 1000 ns | 275 ns | slow | settle |
+| phase margin, differential, smallest over codes | at least 55 deg | 83.3 deg | slow | stability |
+| phase margin, common mode, smallest over codes | at least 55 deg | 77.7 deg | fast | stability |
+| settling to 0.1% of a 1 V step into 1 pF, slowest code | at most 1000 ns | 297 ns | slow | settle |
 | input-referred rejection of 1 MHz ripple on vdda | at least 46 dB | 58.9 dB | fast | psrr |
 | the same over 16 mismatch samples | at least 46 dB | 56.0 dB | tt, sample 12 | psrr |
 | power, both supplies and the bias input | at most 160 uW | 65.2 uW | tt | column |
-| noise referred to the column line, a .noise estimate (stretch) | at most 600 uV | 343 uV | fast | noise |
+| noise referred to the column line, a .noise estimate (stretch) | at most 600 uV | 342 uV | fast | noise |
 | output offset sigma, untrimmed, 16 samples (stretch) | at most 3 mV | 11.3 mV, unmet | tt | offset |
 | gain error after trim at 85 C and 1.14 V (the project's own) | within 0.75% | -0.38% | fast | trim |
 | DC gain at the trimmed code at 85 C and 1.14 V (the project's own) | at least 50 dB | 51.9 dB | tt | trim |
-| output common-mode excursion during the step (the project's own) | at most 50 mV | 58.1 mV, unmet | slow | settle |
+| output common-mode excursion during the step (the project's own) | at most 50 mV | 54.9 mV, unmet | slow | settle |
 
-The figures come from `signoff run signoff/column.toml` and, for noise, from
-`signoff sim signoff/column.toml noise --corner tt,slow,fast`, both on the schematic of this landing. At the trim
+The figures come from `signoff run signoff/column.toml` on the schematic of this landing. At the trim
 point (27 C, 1.20 V) the search picks code 3 at tt, 2 at slow and 5 at fast, so the range spans every process
 corner with room on both sides. At code 7 the mirror pole sits at 55 to 62 MHz against a loop crossover of 9.1 to
-9.6 MHz, and the hold configuration keeps 57 deg of phase margin.
+9.6 MHz, and the hold configuration keeps 59 deg of phase margin.
 
 ![Column gain against trim code at the trim point](doc/trim_gain.png)
 
