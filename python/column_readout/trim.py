@@ -1,5 +1,6 @@
 """Production trim of the column gain"""
 
+import math
 import os
 import re
 import subprocess
@@ -51,8 +52,8 @@ def cycle_sources(swings):
         pulse(orst, t0 + 2.14, t0 + 4.80, high=0.0, low=1.2)
         pulse(amp, t0 + 2.18, t0 + 4.84)
 
-    def text(wave, scale=1.0):
-        return " ".join(f"{time:.4f}u {value * scale:.4f}" for time, value in wave)
+    def text(wave):
+        return " ".join(f"{time:.4f}u {value:.4f}" for time, value in wave)
 
     return {"col": text(column), "sr": text(sr), "ss": text(ss), "orst": text(orst), "amp": text(amp)}
 
@@ -106,7 +107,7 @@ def open_loop_deck(header, netlist, code):
         f".include {header}",
         f".include {netlist}",
         *SUPPLIES,
-        "vcol col 0 1.45",
+        f"vcol col 0 {RESET_LEVEL}",
         "vsa sa 0 {vddpix}",
         "vsab sab 0 0",
         "vsr sr 0 0",
@@ -172,8 +173,6 @@ def gains_of(text, codes):
 
 
 def open_loop_gain_db(text):
-    import math
-
     values = figures(text, ["open_low_out", "open_high_out", "open_low_in", "open_high_in", "open_low_cm", "open_high_cm"])
     for side in ("low", "high"):
         miss = abs(values[f"open_{side}_cm"] - 0.70) * 1e3
