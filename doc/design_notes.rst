@@ -92,7 +92,8 @@ Passive servo against summing-node leakage
    A divider of 1 TOhm resistors from the outputs to the summing nodes put them 330 mV away from vicm at tt,
    because the off switches leak picoamperes into the summing nodes. The servo now drives each summing node
    through 1 TOhm from a bench source that corrects both the output difference and the input common mode. Its
-   gain of 1000 still left 6 mV at ff and 85 C, so the DC-gain run uses a gain of 1e5.
+   gain of 1000 still left 6 mV at ff and 85 C, in the DC-gain run and in the noise bench, so both use a gain
+   of 1e5. The noise bench feeds it through a 1 F filter, so that the servo stays out of the noise band.
 
 Level-dependent charge injection
    With the trim search driving a 1.0 V reset level, the search found a code near the middle at tt, while the

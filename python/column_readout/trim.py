@@ -17,6 +17,7 @@ TRIM_VDDPIX = 3.3
 RESET_LEVEL = 1.45
 SWINGS = (0.025, 0.225)
 CYCLE_US = 5.0
+VICM = 0.70
 VICM_TOLERANCE_MV = 5.0
 
 
@@ -26,7 +27,7 @@ SUPPLIES = [
     "vpix vddpix_source 0 {vddpix}",
     "rpix vddpix_source vddpix 10",
     "ibias vdda ibias dc 5u",
-    "vicm vicm 0 0.70",
+    f"vicm vicm 0 {VICM}",
     "vrefp vrefp 0 0.85",
     "vrefn vrefn 0 0.35",
 ]
@@ -175,7 +176,7 @@ def gains_of(text, codes):
 def open_loop_gain_db(text):
     values = figures(text, ["open_low_out", "open_high_out", "open_low_in", "open_high_in", "open_low_cm", "open_high_cm"])
     for side in ("low", "high"):
-        miss = abs(values[f"open_{side}_cm"] - 0.70) * 1e3
+        miss = abs(values[f"open_{side}_cm"] - VICM) * 1e3
         if miss > VICM_TOLERANCE_MV:
             raise TrimError(f"the summing nodes sit {miss:.1f} mV from vicm at the {side} extreme, so the amplifier is not in its amplify state")
     step_in = values["open_high_in"] - values["open_low_in"]
