@@ -70,10 +70,21 @@ CMFB common-mode error
 
 Common-mode excursion during the step
    The output common mode moved 58.1 mV during the 1 V step at the slow corner and code 7, against the 50 mV that
-   the plan budgets. Part of it is the CMFB's static error, which moves the final common mode by up to 22 mV
-   across the codes. Doubling the CMFB sense capacitance to 0.2 pF brings the excursion to 54.9 mV, raises the
-   common-mode phase margin from 71 deg to 78 deg and slows the differential settling from 275 ns to 297 ns. The
-   row stays open.
+   the plan budgets. While the input pair is fully steered, one output mirror sources the whole 16 uA tail and the
+   other none, so each output takes about 3.4 uA of common-mode current that only the CMFB can remove. The CMFB
+   has no integrator, so the excursion is that current over its transconductance from output common mode to sink
+   current.
+
+   Attempt 1 doubled the CMFB sense capacitance to 0.2 pF. The excursion fell to 54.9 mV, the common-mode phase
+   margin rose from 71 deg to 78 deg and the differential settling slowed from 275 ns to 297 ns.
+
+   Attempt 2 doubled that transconductance. With a diode chain between the error pair and the steered sinks, the
+   transconductance is fixed by the pair's gm/ID times the quiescent steered current, whatever the mirror ratios.
+   The CMFB output mirror (XMC5) now carries the whole 4 uA of its diode and a bleed of two bias units (XMC7)
+   takes 2 uA back, so the sink diode keeps its 2 uA while the signal current doubles. The excursion fell to
+   36.0 mV at slow, 34.7 mV at tt and 30.1 mV at fast (settle bench, code 7 worst), the static common-mode error
+   fell from 18 mV to 4 mV, and the common-mode phase margin is 71.0 deg at worst. The row is met, so no third
+   attempt was made.
 
 Parameter named ln
    A .param named ln collides with ngspice's ln() and gives "Undefined parameter". It was renamed.

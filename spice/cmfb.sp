@@ -21,14 +21,8 @@ XMC0 ct vbn vss vss sg13_lv_nmos w=8u l=1u ng=8 as=1.45p ad=1.16p ps=12.9u pd=10
 * loads and current output
 XMC3 d1 d1 vdda vdda sg13_lv_pmos w=2u l=0.5u ng=2 as=0.58p ad=0.29p ps=5.16u pd=2.58u $ 4 uA diode, pole near 1 GHz
 XMC4 d2 d2 vdda vdda sg13_lv_pmos w=2u l=0.5u ng=2 as=0.58p ad=0.29p ps=5.16u pd=2.58u $ balances the pair
-XMC5 vcmfb d1 vdda vdda sg13_lv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ half of XMC3, 2 uA output
+XMC5 vcmfb d1 vdda vdda sg13_lv_pmos w=2u l=0.5u ng=2 as=0.58p ad=0.29p ps=5.16u pd=2.58u $ equal to XMC3, 4 uA output
+XMC7 vcmfb vbn vss vss sg13_lv_nmos w=2u l=1u ng=2 as=0.58p ad=0.29p ps=5.16u pd=2.58u $ 2 bias units bleed 2 uA, so XMC6 keeps 2 uA while the signal current doubles
 XMC6 vcmfb vcmfb vss vss sg13_lv_nmos w=1.8u l=2u ng=2 as=0.52p ad=0.26p ps=4.96u pd=2.48u $ 2 uA, 1:2.2 to each steered sink centres the output CM over the codes
 
-* estimated wire load
-CWSENSE sense vss 4f
-CWREF ref vss 4f
-CWCT ct vss 2f
-CWD1 d1 vss 2f
-CWD2 d2 vss 2f
-CWCMFB vcmfb vss 4f
 .ends cmfb

@@ -163,15 +163,4 @@ XM7 yp vbn vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.5
 XM8 yn vbn vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ one bias unit, 1 uA of the 5 uA branch fixed
 XM7S yp vcmfb vss vss sg13_lv_nmos w=4u l=2u ng=4 as=0.87p ad=0.58p ps=7.74u pd=5.16u $ about 4 uA steered by the CMFB, L = 2 um for output resistance
 XM8S yn vcmfb vss vss sg13_lv_nmos w=4u l=2u ng=4 as=0.87p ad=0.58p ps=7.74u pd=5.16u $ about 4 uA steered by the CMFB, L = 2 um for output resistance
-
-* estimated wire load
-CWDA da vss 6f
-CWDB db vss 6f
-CWT tail vss 3f
-CWXP xp vss 2f
-CWXN xn vss 2f
-CWYP yp vss 2f
-CWYN yn vss 2f
-CWOP outp vss 5f
-CWON outn vss 5f
 .ends ota

@@ -1,0 +1,506 @@
+# OTA and CMFB layout
+
+import argparse
+import json
+import os
+import subprocess
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+
+# Layers
+POLY, CONT, PSD, NSD, NWELL, SALBLOCK, EXTBLOCK = 5, 6, 14, 7, 31, 28, 111
+METAL = {1: 8, 2: 10, 3: 30, 4: 50, 5: 67}
+VIA = {1: 19, 2: 29, 3: 49, 4: 66}
+TOPVIA1, TOPMETAL1 = 125, 126
+TEXT = 25
+
+# Routing grid. The mirror nodes run on M3, clear of the M2 tracks, and their trunks are the innermost.
+TRACK_PITCH = 0.56
+TRACK_WIDTH = 0.30
+TRUNK_PITCH = 0.60
+TRUNK_WIDTH = 0.30
+VIA_SIZE = 0.19
+VIA_PAD = 0.29
+GATE_STUB = 0.20
+DIFF_STUB = 0.16
+UPPER = {"da", "db"}
+
+# One PCell a process: the kit's library registers itself on import and is slow to load twice in one layout.
+GENERATOR = r"""
+import json, sys
+kit, name, params, path, cellname = sys.argv[1:6]
+sys.path[:0] = [kit + "/libs.tech/klayout/python", kit + "/libs.tech/klayout/python/pycell4klayout-api/source/python"]
+import klayout.db as db
+technology = db.Technology.create_technology("sg13g2")
+technology.load(kit + "/libs.tech/klayout/tech/sg13g2.lyt")
+import sg13g2_pycell_lib
+layout = db.Layout()
+layout.technology_name = "sg13g2"
+device = layout.create_cell(name, "SG13_dev", json.loads(params))
+if device is None:
+    sys.exit("no PCell " + name)
+top = layout.create_cell(cellname)
+top.insert(db.CellInstArray(device.cell_index(), db.Trans()))
+top.flatten(True)
+layout.write(path)
+"""
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def number(text):
+    return float(text.rstrip("u"))
+
+
+class Library:
+    """Kit PCells, generated once a size, as cells of one gdstk library."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.cells = {}
+        self.library = gdstk.Library(unit=1e-6, precision=1e-9)
+
+    def get(self, name, **params):
+        key = name + "_" + "_".join(f"{k}{v}" for k, v in params.items()).replace(".", "p").replace("u", "")
+        if key not in self.cells:
+            path = self.folder / f"{key}.gds"
+            if not path.exists():
+                print(f"layout: PCell {name} {params}", flush=True)
+                environment = dict(os.environ, KLAYOUT_PATH=str(KIT / "libs.tech/klayout"))
+                subprocess.run([PYTHON_EXE, "-c", GENERATOR, str(KIT), name, json.dumps(params), str(path), key],
+                               check=True, env=environment)
+            cell = gdstk.read_gds(str(path)).cells[0]
+            cell.remove(*[label for label in cell.labels])
+            self.cells[key] = cell
+        return self.cells[key]
+
+
+def box(cell, layer, x0, y0, x1, y1, datatype=0):
+    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
+                             layer=layer, datatype=datatype))
+
+
+def via(cell, level, x, y, pad=VIA_PAD):
+    half = VIA_SIZE / 2
+    box(cell, VIA[level], x - half, y - half, x + half, y + half)
+    for metal in (level, level + 1):
+        box(cell, METAL[metal], x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+
+
+def hwire(cell, level, x0, x1, y, width):
+    box(cell, METAL[level], x0, y - width / 2, x1, y + width / 2)
+
+
+def vwire(cell, level, x, y0, y1, width):
+    box(cell, METAL[level], x - width / 2, y0, x + width / 2, y1)
+
+
+def label(cell, level, x, y, text):
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=METAL[level], texttype=TEXT))
+
+
+class Mos:
+    """A kit transistor: size, and the nets of its gates and of its source and drain columns from the left."""
+
+    def __init__(self, kind, w, l, gates, columns, ng=1):
+        self.kind, self.w, self.l, self.ng = kind, w, l, ng
+        self.gates = gates if isinstance(gates, list) else [gates] * ng
+        self.columns = columns
+        assert len(self.gates) == ng and len(columns) == ng + 1
+        self.pitch = number(l) + 0.38
+        self.width = ng * self.pitch + 0.30
+        self.height = number(w) / ng
+
+
+class Block:
+    """One top cell: rows of transistors, M2 tracks beside them and M3 trunks at the sides."""
+
+    def __init__(self, name, library):
+        self.cell = gdstk.Cell(name)
+        self.library = library
+        self.tracks = []  # (net, y, x0, x1, level)
+        self.trunks = {}  # net: [x, ...]
+
+    def place(self, cell, x, y):
+        self.cell.add(gdstk.Reference(cell, (snap(x), snap(y))))
+
+    def track(self, net, y, x0, x1, level=2):
+        self.tracks.append((net, y, x0, x1, level))
+
+    def landing(self, x, y, net):
+        """Land a stub on its track: M2, or M3 for the nets in UPPER."""
+        if net in UPPER:
+            via(self.cell, 1, x, y, pad=0.38)
+            via(self.cell, 2, x, y)
+        else:
+            via(self.cell, 1, x, y)
+
+    def row(self, bottom, devices, gap, gate_nets, column_nets, x_centre=0.0):
+        """Place devices left to right, centred on x_centre, with their gates tied to tracks above and their columns to
+        tracks below, the lowest track's edge at bottom. Returns the top edge of the row."""
+        y0 = bottom + TRACK_WIDTH / 2 + 0.60 + (len(column_nets) - 1) * TRACK_PITCH
+        total = sum(device.width for device in devices) + gap * (len(devices) - 1)
+        x = x_centre - total / 2
+        height = max(device.height for device in devices)
+        gate_y = {net: y0 + height + 0.90 + k * TRACK_PITCH for k, net in enumerate(gate_nets)}
+        column_y = {net: y0 - 0.60 - k * TRACK_PITCH for k, net in enumerate(column_nets)}
+        spans = {}
+        for device in devices:
+            x = snap(x)
+            pcell = self.library.get(device.kind, w=device.w, l=device.l, ng=str(device.ng))
+            self.place(pcell, x, y0)
+            length = number(device.l)
+
+            # Tie each gate through a poly contact above the active area
+            for j, net in enumerate(device.gates):
+                centre = x + 0.34 + length / 2 + j * device.pitch
+                top = y0 + device.height
+                half = max(length, 0.30) / 2
+                box(self.cell, POLY, centre - half, top + 0.10, centre + half, top + 0.48)
+                box(self.cell, CONT, centre - 0.08, top + 0.25, centre + 0.08, top + 0.41)
+                vwire(self.cell, 1, centre, top + 0.20, gate_y[net] + VIA_PAD / 2, GATE_STUB)
+                self.landing(centre, gate_y[net], net)
+                spans.setdefault(net + "@gate", []).append(centre)
+
+            # Tie each source and drain column to a track below
+            for i, net in enumerate(device.columns):
+                centre = x + 0.15 + i * device.pitch
+                vwire(self.cell, 1, centre, column_y[net] - VIA_PAD / 2, y0 + 0.10, DIFF_STUB)
+                self.landing(centre, column_y[net], net)
+                spans.setdefault(net + "@column", []).append(centre)
+            x += device.width + gap
+
+        # Fill the implant between PMOS devices, whose own pSD leaves gaps under the minimum space
+        if devices[0].kind == "pmos":
+            box(self.cell, PSD, x_centre - total / 2 - 0.18, y0 - 0.30, x_centre + total / 2 + 0.18, y0 + height + 0.30)
+
+        for net, y in gate_y.items():
+            xs = spans.get(net + "@gate", [x_centre])
+            self.track(net, y, min(xs), max(xs), 3 if net in UPPER else 2)
+        for net, y in column_y.items():
+            xs = spans.get(net + "@column", [x_centre])
+            self.track(net, y, min(xs), max(xs), 3 if net in UPPER else 2)
+        return y0 + height + 0.90 + (len(gate_nets) - 1) * TRACK_PITCH + TRACK_WIDTH / 2
+
+    def tap(self, kind, y, x0, x1, net):
+        """A substrate or well tie strip from y upwards, its Metal1 strapped to an M2 track of net."""
+        height = 0.78 if kind == "ptap1" else 1.0
+        pcell = self.library.get(kind, w=f"{snap(x1 - x0):.3f}u", l=f"{height}u")
+        self.place(pcell, x0, y)
+        centre = y + height / 2
+        box(self.cell, METAL[1], x0 + 0.16, centre - 0.2, x1 - 0.16, centre + 0.2)
+        hwire(self.cell, 2, x0 + 0.16, x1 - 0.16, centre, TRACK_WIDTH)
+        for k in range(int((x1 - x0 - 0.6) / 2.0) + 1):
+            via(self.cell, 1, x0 + 0.4 + k * 2.0, centre)
+        self.track(net, centre, x0 + 0.16, x1 - 0.16)
+        return y + height
+
+    def connect(self, side_of):
+        """Run an M3 trunk for each net at its columns and extend the net's tracks to reach it."""
+        for net, xs in side_of.items():
+            ys = [y for name, y, *_ in self.tracks if name == net]
+            if not ys:
+                continue
+            for x in xs:
+                vwire(self.cell, 3, x, min(ys) - 0.30, max(ys) + 0.30, TRUNK_WIDTH)
+            self.trunks[net] = xs
+        for net, y, x0, x1, level in self.tracks:
+            xs = self.trunks.get(net, [])
+            left, right = min([x0, *xs]), max([x1, *xs])
+            hwire(self.cell, level, left - VIA_PAD / 2, right + VIA_PAD / 2, y, TRACK_WIDTH)
+            for x in xs if level != 3 else []:
+                via(self.cell, 2 if level == 2 else 3, x, y)
+
+    def labels(self, nets):
+        """Label each net on its first trunk, halfway along it."""
+        for net in nets:
+            ys = [y for name, y, *_ in self.tracks if name == net]
+            label(self.cell, 3, self.trunks[net][0], (min(ys) + max(ys)) / 2, net)
+
+    def columns(self, x_edge, nets, direction):
+        return {net: x_edge + direction * (k + 1) * TRUNK_PITCH for k, net in enumerate(nets)}
+
+
+# OTA unit rows, outer end to centre: side (a or b) and device, mirrored about the centre with the sides swapped.
+# Then the segment bit of the row, and which mirror node runs nearest the fingers in the column and gate channels;
+# facing rows share a mirror node, and each node runs nearest in four of the eight channels.
+UNIT_ROWS = [
+    ("a3 b5 a5 b3 a23 bs a3 b5 as b23 a3 b3 a5 b5", 2, "da", "da"),
+    ("a3 b5 a5 b3 a23 bs a3 b5 as b23 a3 b3 a5 b5", 2, "da", "db"),
+    ("a3 b5 a5 b3 a23 bs a3 b5 as b23 a3 b3 a5 b5", 1, "db", "db"),
+    ("a3 b5 a5 b3 a23 b5 a3 b23 as b3 a3 b5 a5", 0, "db", "da"),
+]
+UNIT_ROW_FINGERS = 15
+OTA_PORTS = "inp inn outp outn trim0 trim1 trim2 vbn vbnc vbpc vcmfb vdda vss".split()
+
+
+def unit(token, bit, mirrored):
+    side, role = token[0], token[1:]
+    if mirrored:
+        side = "b" if side == "a" else "a"
+    own, other = ("da", "db") if side == "a" else ("db", "da")
+    gate, drain = {"3": (own, own), "5": (own, "xp" if side == "a" else "xn"), "23": (other, own),
+                   "s": (f"g{side}{bit}", own)}[role]
+    columns = [drain, "vdda"] if mirrored else ["vdda", drain]
+    return Mos("pmos", "0.4u", "0.3u", gate, columns)
+
+
+def ota(library):
+    block = Block("ota", library)
+    nmos_dummy = Mos("nmos", "2u", "1u", "vss", ["vss", "vss"])
+    y = 0.0
+
+    # Tail M0 between the fixed sinks M7 and M8
+    y = block.tap("ptap1", y, -19.0, 19.0, "vss") + 0.75
+    tail_row = [Mos("nmos", "1u", "1u", "vss", ["vss", "vss"]), Mos("nmos", "1u", "1u", "vbn", ["vss", "yp"]),
+                Mos("nmos", "16u", "1u", "vbn", ["vss", "tail"] * 8 + ["vss"], ng=16),
+                Mos("nmos", "1u", "1u", "vbn", ["yn", "vss"]), Mos("nmos", "1u", "1u", "vss", ["vss", "vss"])]
+    top = block.row(y, tail_row, 0.4, ["vbn", "vss"], ["vss", "tail", "yp", "yn"])
+
+    # Input pair, two rows in common centroid: a is M1 (inp, da), b is M2 (inn, db)
+    y = block.tap("ptap1", top + 0.40, -19.0, 19.0, "vss") + 0.75
+    for pattern, columns in (("abbaabba", ["da", "tail", "vss", "db"]), ("baabbaab", ["db", "tail", "vss", "da"])):
+        devices = [nmos_dummy]
+        for k, side in enumerate(pattern):
+            gate, drain = ("inp", "da") if side == "a" else ("inn", "db")
+            devices.append(Mos("nmos", "2u", "1u", gate, ["tail", drain] if k < 4 else [drain, "tail"]))
+        devices.append(nmos_dummy)
+        top = block.row(y, devices, 0.3, ["inp", "vss", "inn"], columns)
+        y = top + 0.26
+
+    # Output cascodes M7C M8C and steered sinks M7S M8S
+    y = block.tap("ptap1", y + 0.14, -19.0, 19.0, "vss") + 0.75
+    devices = [Mos("nmos", "8u", "2u", "vbnc", ["yp", "outp"] * 2 + ["yp"], ng=4),
+               Mos("nmos", "4u", "2u", "vcmfb", ["vss", "yp"] * 2 + ["vss"], ng=4),
+               Mos("nmos", "4u", "2u", "vcmfb", ["vss", "yn"] * 2 + ["vss"], ng=4),
+               Mos("nmos", "8u", "2u", "vbnc", ["yn", "outn"] * 2 + ["yn"], ng=4)]
+    top = block.row(y, devices, 0.6, ["vbnc", "vcmfb"], ["yp", "outp", "vss", "outn", "yn"])
+
+    # Segment gate switches and trim inverters, NMOS half
+    devices = []
+    for bit in (2, 1, 0):
+        devices.append(Mos("nmos", "0.3u", "0.13u", f"trim{bit}", [f"ga{bit}", "db"]))
+    for bit in (0, 1, 2):
+        devices.append(Mos("nmos", "0.3u", "0.13u", f"trim{bit}", [f"trim{bit}b", "vss"]))
+    for bit in (0, 1, 2):
+        devices.append(Mos("nmos", "0.3u", "0.13u", f"trim{bit}", ["da", f"gb{bit}"]))
+    switch_columns = ["da", "gb2", "gb1", "gb0", "trim0b", "trim1b", "trim2b", "ga0", "ga1", "ga2", "db"]
+    y = block.tap("ptap1", top + 0.40, -19.0, 19.0, "vss") + 0.75
+    top = block.row(y, devices, 0.5, ["trim0", "trim1", "trim2"], [*switch_columns[:7], "vss", *switch_columns[7:]])
+    y = block.tap("ptap1", top + 0.40, -19.0, 19.0, "vss") + 0.40
+
+    # Segment gate switches, pull-ups and trim inverters, PMOS half
+    well_bottom = y + 1.6
+    y = block.tap("ntap1", well_bottom + 0.8, -19.0, 19.0, "vdda") + 0.75
+    devices = []
+    for bit in (2, 1, 0):
+        devices += [Mos("pmos", "0.3u", "0.13u", f"trim{bit}", [f"ga{bit}", "vdda"]),
+                    Mos("pmos", "0.3u", "0.13u", f"trim{bit}b", [f"ga{bit}", "db"])]
+    for bit in (0, 1, 2):
+        devices.append(Mos("pmos", "0.6u", "0.13u", f"trim{bit}", [f"trim{bit}b", "vdda"]))
+    for bit in (0, 1, 2):
+        devices += [Mos("pmos", "0.3u", "0.13u", f"trim{bit}b", ["da", f"gb{bit}"]),
+                    Mos("pmos", "0.3u", "0.13u", f"trim{bit}", ["vdda", f"gb{bit}"])]
+    top = block.row(y, devices, 0.45, ["trim0", "trim1", "trim2", "trim0b", "trim1b", "trim2b"],
+                    [*switch_columns[:7], "vdda", *switch_columns[7:]][::-1])
+
+    # Output cascodes M5C M6C
+    devices = [Mos("pmos", "8u", "0.5u", "vbpc", ["xp", "outp"] * 2 + ["xp"], ng=4),
+               Mos("pmos", "8u", "0.5u", "vbpc", ["xn", "outn"] * 2 + ["xn"], ng=4)]
+    top = block.row(top + 1.0, devices, 1.0, ["vbpc"], ["outp", "xp", "xn", "outn"])
+
+    # Mirror, output, boost and segment fingers, with a dummy at each row end
+    y = block.tap("ntap1", top + 0.60, -19.0, 19.0, "vdda") + 0.75
+    dummy = Mos("pmos", "0.4u", "0.3u", "vdda", ["vdda", "vdda"])
+    for k, (pattern, bit, column_inner, gate_inner) in enumerate(UNIT_ROWS):
+        tokens = pattern.split()
+        half = [unit(token, bit, False) for token in tokens]
+        mirror = [unit(token, bit, True) for token in reversed(tokens)]
+        ends = [dummy] * (UNIT_ROW_FINGERS - len(tokens))
+        columns = ["da", "xp", "vdda", "xn", "db"] if column_inner == "da" else ["db", "xn", "vdda", "xp", "da"]
+        gates = [f"ga{bit}", "vdda", f"gb{bit}"]
+        gates = ["da", *gates, "db"] if gate_inner == "da" else ["db", *gates[::-1], "da"]
+        top = block.row(y, ends + half + mirror + ends, 0.28, gates, columns)
+        y = top + 0.40
+        if k == 1:
+            y = block.tap("ntap1", y + 0.20, -19.0, 19.0, "vdda") + 0.75
+    y = block.tap("ntap1", y + 0.34, -19.0, 19.0, "vdda")
+    well_top = y + 0.8
+
+    # Draw one well over every PMOS row
+    box(block.cell, NWELL, -20.0, well_bottom, 20.0, well_top)
+
+    # Trunks, a-side nets on the left and b-side nets on the right
+    left = "da vss vdda tail xp outp yp inp ga0 ga1 ga2 trim0 trim1 trim2 vbn".split()
+    right = "db vss vdda tail xn outn yn inn gb0 gb1 gb2 trim0b trim1b trim2b vbnc vbpc vcmfb".split()
+    columns = {}
+    for net, x in block.columns(-19.4, left, -1).items():
+        columns.setdefault(net, []).append(x)
+    for net, x in block.columns(19.4, right, 1).items():
+        columns.setdefault(net, []).append(x)
+    block.connect(columns)
+    block.labels(OTA_PORTS + ["da", "db", "tail", "xp", "xn", "yp", "yn"])
+    return block
+
+
+# CMFB resistor stripes, left half from the outer end: a and b are the sense pair (outp, outn), c and d the reference
+# pair (vrefp, vrefn); the right half is the mirror with a and b, c and d swapped
+STRIPES_LEFT = "abcd" * 9 + "ac"
+STRIPE_LENGTH = 39.0
+STRIPE_PITCH = 0.68
+RESISTORS = {"a": ("outp", "sense"), "b": ("outn", "sense"), "c": ("vrefp", "ref"), "d": ("vrefn", "ref")}
+CMFB_PORTS = "outp outn vrefp vrefn vcmfb vbn vdda vss".split()
+
+# CMFB capacitor units from the bottom: the sense pair in the left column and the reference pair in the right one
+CAP_WIDTH, CAP_HEIGHT, CAP_PITCH = 11.3, 5.65, 6.7
+CAP_COLUMNS = [("sense", ["outp", "outn", "outn", "outp"]), ("ref", ["vrefp", "vrefn", "vrefn", "vrefp"])]
+
+
+def resistors(block, x0, y0):
+    """Series stripes of rhigh, interleaved, each resistor's stripes joined end to end on its own M2 jumper track."""
+    swap = {"a": "b", "b": "a", "c": "d", "d": "c"}
+    order = STRIPES_LEFT + "".join(swap[name] for name in reversed(STRIPES_LEFT))
+    pcell = block.library.get("rhigh", w="0.5u", l=f"{STRIPE_LENGTH:g}u", b="0")
+    for k in range(len(order)):
+        block.place(pcell, x0 + k * STRIPE_PITCH, y0)
+    x1 = x0 + (len(order) - 1) * STRIPE_PITCH
+
+    # Merge the stripes' implant, salicide block and extraction block, whose gaps would be under the minimum space
+    for layer in (PSD, NSD, EXTBLOCK):
+        box(block.cell, layer, x0 - 0.18, y0 - 0.61, x1 + 0.68, y0 + STRIPE_LENGTH + 0.61)
+    box(block.cell, SALBLOCK, x0 - 0.20, y0, x1 + 0.70, y0 + STRIPE_LENGTH)
+
+    bottom = {name: y0 - 1.0 - k * TRACK_PITCH for k, name in enumerate("abcd")}
+    top = {name: y0 + STRIPE_LENGTH + 1.0 + k * TRACK_PITCH for k, name in enumerate("abcd")}
+    for k, (start, end) in enumerate(RESISTORS.values()):
+        bottom[start] = y0 - 1.0 - (4 + k) * TRACK_PITCH
+    top["sense"] = y0 + STRIPE_LENGTH + 1.0 + 4 * TRACK_PITCH
+    top["ref"] = y0 + STRIPE_LENGTH + 1.0 + 5 * TRACK_PITCH
+
+    def stub(x, upper, y):
+        head = y0 + STRIPE_LENGTH + 0.28 if upper else y0 - 0.28
+        vwire(block.cell, 1, x, min(head, y) - VIA_PAD / 2 * (not upper), max(head, y) + VIA_PAD / 2 * upper, DIFF_STUB)
+        via(block.cell, 1, x, y)
+
+    for name, (start, end) in RESISTORS.items():
+        xs = [x0 + 0.25 + k * STRIPE_PITCH for k, each in enumerate(order) if each == name]
+        if name in "bd":
+            xs.reverse()
+
+        # Feed the first stripe from below and leave the last one at the top
+        stub(xs[0], False, bottom[start])
+        block.track(start, bottom[start], xs[0], xs[0])
+        stub(xs[-1], True, top[end])
+        block.track(end, top[end], xs[-1], xs[-1])
+
+        # Join stripes k and k + 1 at the top for even k and at the bottom for odd k
+        for k in range(len(xs) - 1):
+            upper = k % 2 == 0
+            y = top[name] if upper else bottom[name]
+            stub(xs[k], upper, y)
+            stub(xs[k + 1], upper, y)
+            left, right = sorted((xs[k], xs[k + 1]))
+            hwire(block.cell, 2, left - VIA_PAD / 2, right + VIA_PAD / 2, y, TRACK_WIDTH)
+    return x1 + 0.7, top["ref"] + TRACK_WIDTH / 2
+
+
+def capacitors(block, x0, y0):
+    """cap_cmim units in two columns, top plates led out sideways on TopMetal1, bottom plates tapped below."""
+    pcell = block.library.get("cmim", w=f"{CAP_WIDTH}u", l=f"{CAP_HEIGHT}u")
+    for column, (bottom_net, top_nets) in enumerate(CAP_COLUMNS):
+        x = x0 + column * (CAP_WIDTH + 2.5)
+        outward = -1 if column == 0 else 1
+        edge = x if column == 0 else x + CAP_WIDTH
+        for k, net in enumerate(top_nets):
+            y = y0 + k * CAP_PITCH
+            block.place(pcell, x, y)
+
+            # Lead the top plate out to a TopVia1 beside the bottom plate, then down to Metal4
+            centre = y + CAP_HEIGHT / 2
+            island = edge + outward * 1.21
+            box(block.cell, TOPMETAL1, edge - outward * 0.2, centre - 0.82, edge + outward * 1.84, centre + 0.82)
+            box(block.cell, TOPVIA1, island - 0.21, centre - 0.21, island + 0.21, centre + 0.21)
+            box(block.cell, METAL[5], island - 0.31, centre - 0.31, island + 0.31, centre + 0.31)
+            via(block.cell, 4, island, centre)
+            block.track(net, centre, island, island, level=4)
+
+        # Tap the bottom plate through a Metal5 tab under the column, each column on its own Metal4 line
+        tab = x + 0.5 if column == 0 else x + CAP_WIDTH - 2.5
+        line = y0 - 1.4 - column * 0.8
+        box(block.cell, METAL[5], tab, line - 0.5, tab + 2.0, y0 - 0.5)
+        for dx in (0.5, 1.5):
+            via(block.cell, 4, tab + dx, line)
+        block.track(bottom_net, line, tab + 0.5, tab + 1.5, level=4)
+    return x0 + 2 * CAP_WIDTH + 2.5 + 1.84
+
+
+def cmfb(library):
+    block = Block("cmfb", library)
+    centre = -16.0
+    x0, x1 = centre - 15.5, centre + 15.5
+
+    # Tail XMC0, bleed XMC7 and output diode XMC6
+    y = block.tap("ptap1", 0.0, x0, x1, "vss") + 0.75
+    devices = [Mos("nmos", "1.8u", "2u", "vcmfb", ["vss", "vcmfb", "vss"], ng=2),
+               Mos("nmos", "2u", "1u", "vbn", ["vss", "vcmfb", "vss"], ng=2),
+               Mos("nmos", "8u", "1u", "vbn", ["vss", "ct"] * 4 + ["vss"], ng=8)]
+    top = block.row(y, devices, 0.6, ["vbn", "vcmfb"], ["vss", "ct", "vcmfb"], centre)
+
+    # Error pair XMC1 XMC2 in common centroid, a finger each, with dummies
+    dummy = Mos("nmos", "2u", "2u", "vss", ["vss", "vss"])
+    devices = [dummy]
+    for k, side in enumerate("abbabaab"):
+        gate, drain = ("sense", "d1") if side == "a" else ("ref", "d2")
+        devices.append(Mos("nmos", "2u", "2u", gate, ["ct", drain] if k < 4 else [drain, "ct"]))
+    devices.append(dummy)
+    top = block.row(top + 0.26, devices, 0.3, ["sense", "ref", "vss"], ["ct", "d1", "d2", "vss"], centre)
+    y = block.tap("ptap1", top + 0.40, x0, x1, "vss") + 0.40
+
+    # Diode loads XMC3 XMC4 and output mirror XMC5
+    well_bottom = y + 1.6
+    devices = [Mos("pmos", "2u", "0.5u", "d1", ["vdda", "vcmfb", "vdda"], ng=2),
+               Mos("pmos", "2u", "0.5u", "d1", ["vdda", "d1", "vdda"], ng=2),
+               Mos("pmos", "2u", "0.5u", "d2", ["vdda", "d2", "vdda"], ng=2)]
+    top = block.row(well_bottom + 0.8, devices, 0.6, ["d1", "d2"], ["vdda", "d1", "d2", "vcmfb"], centre)
+    y = block.tap("ntap1", top + 0.60, x0, x1, "vdda")
+    box(block.cell, NWELL, x0 - 0.5, well_bottom, x1 + 0.5, y + 1.8)
+
+    # Capacitors beside the transistors, resistors above both
+    right = capacitors(block, 2.5, 1.5)
+    cap_top = 1.5 + 3 * CAP_PITCH + CAP_HEIGHT + 0.6
+    resistor_right, _ = resistors(block, x0, max(y + 1.0, cap_top) + 1.0 + 7 * TRACK_PITCH + 0.6)
+
+    left = ["vss", "vdda", "outp", "outn", "sense", "ref", "vcmfb", "vbn", "ct", "d1", "d2"]
+    columns = {net: [x] for net, x in block.columns(x0 - 0.4, left, -1).items()}
+    for net, x in block.columns(max(right, resistor_right) + 0.4, ["ref", "vrefp", "vrefn"], 1).items():
+        columns.setdefault(net, []).append(x)
+    block.connect(columns)
+    block.labels(CMFB_PORTS + ["sense", "ref"])
+    return block
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the OTA and CMFB layouts from the kit's PCells.")
+    parser.add_argument("--out", default=str(ROOT / "build/layout"))
+    args = parser.parse_args()
+    out = Path(args.out)
+    (out / "pcells").mkdir(parents=True, exist_ok=True)
+    library = Library(out / "pcells")
+    for build in (ota, cmfb):
+        block = build(library)
+        gds = gdstk.Library(unit=1e-6, precision=1e-9)
+        gds.add(block.cell, *block.cell.dependencies(True))
+        gds.write_gds(str(out / f"{block.cell.name}.gds"))
+        (x0, y0), (x1, y1) = block.cell.bounding_box()
+        print(f"layout: {block.cell.name} {x1 - x0:.1f} x {y1 - y0:.1f} um", flush=True)
+
+
+if __name__ == "__main__":
+    main()
