@@ -10,9 +10,9 @@ export PYTHONPATH := $(CURDIR)/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/sequencer.sv rtl/sequencer_cosim.sv
 
-.PHONY: all install tables rtl column test signoff pending check clean
+.PHONY: all install tables rtl layout column test signoff pending check clean
 
-all: tables rtl
+all: tables rtl layout
 
 # Install the packages that the build and the tests use
 install:
@@ -34,6 +34,12 @@ build/rtl/sequencer.vvp: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -s sequencer_cosim -o $@ $(RTL)
 
+# Draw the OTA and CMFB layouts from the kit's PCells
+layout: build/layout/ota.gds
+
+build/layout/ota.gds: layout/ota.py
+	$(PYTHON) layout/ota.py --out build/layout
+
 # Run the whole column at typical and print its gain
 column: all
 	signoff sim signoff/column.toml column --corner tt
@@ -54,6 +60,16 @@ pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
 check: all test signoff pending
+
+# Record the trim sweep over the process corners, outside CI
+.PHONY: trim-sweep
+trim-sweep: all
+	$(PYTHON) scripts/trim_sweep.py
+
+# Record the block benches at the crossings, outside CI
+.PHONY: crossings
+crossings: all
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build

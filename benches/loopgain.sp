@@ -1,4 +1,4 @@
-* Boost loop gain of the OTA
+* Boost loop gain of the OTA, both sides
 .include ../spice/ota.sp
 .include ../spice/cmfb.sp
 .include ../spice/bias.sp
@@ -54,8 +54,8 @@ Xcds col sr srb ss ssb sa sab orst inp inn outp outn vicm vrefp vrefn vdda vddpi
 XCLP outp 0 cap_cmim w=25.8u l=25.8u
 XCLN outn 0 cap_cmim w=25.8u l=25.8u
 
-* mirror node holds, opened for the operating point
-* These reach the OTA's inner nets by name, so a drawn OTA must label da, db, tail and xp.
+* mirror node and output finger holds, opened for the operating point
+* These reach the OTA's inner nets by name, so a drawn OTA must label da, db, tail, xp and xn.
 Vholda holdasource 0 0.6
 Rholda holdasource xota.da 1e12
 Vholdb holdbsource 0 0.6
@@ -65,14 +65,15 @@ Rholdb holdbsource xota.db 1e12
 Vholdt holdtsource 0 0.4
 Rholdt holdtsource xota.tail 1e12
 
-* output finger drain hold: puts M5 at the drain voltage of M3, so gm5 reads gm3
-Vholdx holdxsource 0 0.6
-Rholdx holdxsource xota.xp 1e12
+* output finger drain holds: M5 at the drain voltage of M3 and M6 at that of M4, so gm5 reads gm3 and gm6 reads gm4
+Vholdxp holdxpsource 0 0.6
+Rholdxp holdxpsource xota.xp 1e12
+Vholdxn holdxnsource 0 0.6
+Rholdxn holdxnsource xota.xn 1e12
 
 .control
 set num_threads=1
-set kmax = 0
-set kerror = 0
+set k_max = 0
 foreach code 0 1 2 3 4 5 6 7
   let b0 = $code - 2*floor($code/2)
   let b1 = floor($code/2) - 2*floor($code/4)
@@ -82,59 +83,61 @@ foreach code 0 1 2 3 4 5 6 7
   alterparam bit2 = $&b2
   reset
 
-  * find the free operating point, then hold both mirror nodes there
+  * find the free operating point, then hold every node there
   alter rholda r = 1e12
   alter rholdb r = 1e12
-  alter rholdx r = 1e12
   alter rholdt r = 1e12
+  alter rholdxp r = 1e12
+  alter rholdxn r = 1e12
   alter vholda acmag = 0
   alter vholdb acmag = 0
   op
   let vda = v(xota.da)
   let vdb = v(xota.db)
+  let vtail = v(xota.tail)
+  let offset_mv = (vda - vdb)*1e3
+  set offset_mv = $&offset_mv
   alter vholda dc = $&vda
   alter vholdb dc = $&vdb
-  alter vholdx dc = $&vda
-  let vtail = v(xota.tail)
   alter vholdt dc = $&vtail
+  alter vholdxp dc = $&vda
+  alter vholdxn dc = $&vdb
   alter rholda r = 1m
   alter rholdb r = 1m
-  alter rholdx r = 1m
   alter rholdt r = 1m
+  alter rholdxp r = 1m
+  alter rholdxn r = 1m
 
-  * read the device probes at the held point
-  op
-  let gm3 = @n.xota.xm3_1.nsg13_lv_pmos[gm] + @n.xota.xm3_2.nsg13_lv_pmos[gm] + @n.xota.xm3_3.nsg13_lv_pmos[gm] + @n.xota.xm3_4.nsg13_lv_pmos[gm] + @n.xota.xm3_5.nsg13_lv_pmos[gm] + @n.xota.xm3_6.nsg13_lv_pmos[gm] + @n.xota.xm3_7.nsg13_lv_pmos[gm] + @n.xota.xm3_8.nsg13_lv_pmos[gm] + @n.xota.xm3_9.nsg13_lv_pmos[gm] + @n.xota.xm3_10.nsg13_lv_pmos[gm] + @n.xota.xm3_11.nsg13_lv_pmos[gm] + @n.xota.xm3_12.nsg13_lv_pmos[gm] + @n.xota.xm3_13.nsg13_lv_pmos[gm] + @n.xota.xm3_14.nsg13_lv_pmos[gm] + @n.xota.xm3_15.nsg13_lv_pmos[gm] + @n.xota.xm3_16.nsg13_lv_pmos[gm] + @n.xota.xm3_17.nsg13_lv_pmos[gm] + @n.xota.xm3_18.nsg13_lv_pmos[gm] + @n.xota.xm3_19.nsg13_lv_pmos[gm] + @n.xota.xm3_20.nsg13_lv_pmos[gm]
-  let gm23base = @n.xota.xm23_1.nsg13_lv_pmos[gm] + @n.xota.xm23_2.nsg13_lv_pmos[gm] + @n.xota.xm23_3.nsg13_lv_pmos[gm] + @n.xota.xm23_4.nsg13_lv_pmos[gm] + @n.xota.xm23_5.nsg13_lv_pmos[gm] + @n.xota.xm23_6.nsg13_lv_pmos[gm] + @n.xota.xm23_7.nsg13_lv_pmos[gm] + @n.xota.xm23_8.nsg13_lv_pmos[gm]
-  let gm23seg = @n.xota.xm23s0_1.nsg13_lv_pmos[gm] + @n.xota.xm23s1_1.nsg13_lv_pmos[gm] + @n.xota.xm23s1_2.nsg13_lv_pmos[gm] + @n.xota.xm23s2_1.nsg13_lv_pmos[gm] + @n.xota.xm23s2_2.nsg13_lv_pmos[gm] + @n.xota.xm23s2_3.nsg13_lv_pmos[gm] + @n.xota.xm23s2_4.nsg13_lv_pmos[gm]
-  let kprobe = (gm23base + gm23seg)/gm3
-  set kp = $&kprobe
-
-  * drive db, read the boost current at da
+  * drive db: the boost current at da is gm23, the current of M6 is gm4
   alter vholdb acmag = 1
   ac lin 1 1k 1k
   let gm23 = abs(real(i(vholda)))
-  set gmboost = $&gm23
+  let gm4 = abs(real(i(vholdxn)))
+  set gm23 = $&gm23
+  set gm4 = $&gm4
 
-  * drive da, read the output finger current
+  * drive da: the boost current at db is gm24, the current of M5 is gm3
   alter vholdb acmag = 0
   alter vholda acmag = 1
   ac lin 1 1k 1k
-  let gm5 = abs(real(i(vholdx)))
-  let k = $gmboost/gm5
-  echo k_code$code = $&k
-  let kerr = 100*abs(k/$kp - 1)
-  echo kprobe_code$code = $kp error_pct $&kerr
-  if k > $kmax
-    set kmax = $&k
+  let gm24 = abs(real(i(vholdb)))
+  let gm3 = abs(real(i(vholdxp)))
+
+  let k_a = $gm23/gm3
+  let k_b = gm24/$gm4
+  let k_loop = sqrt(k_a*k_b)
+  echo k_a_code{$code} = $&k_a
+  echo k_b_code{$code} = $&k_b
+  echo k_loop_code{$code} = $&k_loop
+  echo mirror node offset at code $code: $offset_mv mV
+  if k_a > $k_max
+    set k_max = $&k_a
   end
-  if ($code = 0) | ($code = 7)
-    if kerr > $kerror
-      set kerror = $&kerr
-    end
+  if k_b > $k_max
+    set k_max = $&k_b
   end
+  destroy all
 end
-echo k_max = $kmax
-echo k_probe_error_pct = $kerror
+echo k_max = $k_max
 .endc
 .end

@@ -48,6 +48,10 @@ Bservon servon 0 v = 0.7 - 500*(v(target) - v(outp) + v(outn)) + 1e4*(1.4 - v(in
 Rservop servop inp 1T
 Rservon servon inn 1T
 
+* Start every operating point at the balanced state. Without it the servo's high gain can land the solver on a
+* solution with the inputs far outside the supplies and the outputs at a rail.
+.nodeset v(inp)=0.7 v(inn)=0.7 v(outp)=0.6 v(outn)=0.6
+
 .control
 set num_threads=1
 set cmworst = 0

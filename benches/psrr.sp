@@ -1,141 +1,144 @@
-* Supply rejection in the amplify phase
+* Supply rejection over whole sampling cycles
+.include ../spice/pixel3t.sp
+.include ../spice/colsink.sp
+.include ../spice/lvlshift.sp
+.include ../spice/cds.sp
 .include ../spice/ota.sp
 .include ../spice/cmfb.sp
 .include ../spice/bias.sp
-.include ../spice/cds.sp
+.include ../spice/column.sp
 
-* supplies, bias and references
-* The ripple reaches vdda through the supply's own 2 Ohm.
-Vvdda vddasource 0 {vdd} ac 0
-Rvdda vddasource vdda 2
-Vvddpix vddpix 0 {vddpix}
-Ibias 0 ibias 5u
-Vvicm vicmsource 0 0.70
-Rvicm vicmsource vicm 100
-Vvrefp vrefpsource 0 0.85
-Rvrefp vrefpsource vrefp 100
-Vvrefn vrefnsource 0 0.35
-Rvrefn vrefnsource vrefn 100
+.param code=0
 
-* column sink reference stand-in, its diode sits near 0.7 V
-Vsink sinksource 0 0.70
-Rsink sinksource iref 10k
+* supplies, the ripple on vdda through the supply's own resistance
+* The ripple's sine and cosine parts at each frequency are set per run by four DC sources. It rises over the
+* first 0.1 us, so every run starts from the same operating point.
+vsupply supply_dc 0 {vdd}
+bripple supply_source supply_dc v = min(time/100n, 1)*(v(sine1)*sin(6.283185307e6*time) + v(cosine1)*cos(6.283185307e6*time)
++ + v(sine2)*sin(7.330382858e6*time) + v(cosine2)*cos(7.330382858e6*time))
+rsupply supply_source vdda 1
+vsine1 sine1 0 0
+vcosine1 cosine1 0 0
+vsine2 sine2 0 0
+vcosine2 cosine2 0 0
+vpix vddpix_source 0 {vddpix}
+rpix vddpix_source vddpix 10
+ibias vdda ibias dc 5u
 
-* amplify phase, reset and sampling switches open
-.param amp=1
-Vorst orstsource 0 0
-Rorst orstsource orst 1k
-Vsr srsource 0 0
-Rsr srsource sr 1k
-Vsrb srbsource 0 {vddpix}
-Rsrb srbsource srb 1k
-Vss sssource 0 0
-Rss sssource ss 1k
-Vssb ssbsource 0 {vddpix}
-Rssb ssbsource ssb 1k
-Vsa sasource 0 {amp*vddpix}
-Rsa sasource sa 1k
-Vsab sabsource 0 {(1-amp)*vddpix}
-Rsab sabsource sab 1k
-Vcol colsource 0 1.0
-Rcol colsource col 10k
+* references
+vicm vicm_source 0 0.70
+ricm vicm_source vicm 100
+vrefp vrefp_source 0 0.85
+rrefp vrefp_source vrefp 100
+vrefn vrefn_source 0 0.35
+rrefn vrefn_source vrefn 100
+
+* phases of one line through their drivers' resistance
+vsr sr_source 0 pwl(0 0 1.2u 0 1.202u {vdd} 2.0u {vdd} 2.002u 0)
+rsr sr_source sr 1k
+vss ss_source 0 pwl(0 0 4.2u 0 4.202u {vdd} 5.0u {vdd} 5.002u 0)
+rss ss_source ss 1k
+vorst orst_source 0 pwl(0 {vdd} 5.12u {vdd} 5.122u 0)
+rorst orst_source orst 1k
+vamp amp_source 0 pwl(0 0 5.16u 0 5.162u {vdd})
+ramp amp_source amp 1k
+
+* row logic: pixel reset at vddpix level, row select on
+vreset reset_source 0 pwl(0 0 2n {vddpix} 1.0u {vddpix} 1.002u 0)
+rreset reset_source pixel_rst 1k
+vselect select_source 0 {vddpix}
+rselect select_source row 1k
+
+* photocurrent during the transfer, set per run
+ipd pd 0 pwl(0 0 2.2u 0 2.21u 0 4.2u 0 4.21u 0)
+
+* Start the photodiode where a full-scale line leaves it, and the sampling capacitors' bottom plates, which
+* float until sr closes, at a fixed level. The pixel reset rises just after the operating point, because a soft
+* reset held at DC leaves the photodiode at a level that differs between runs.
+.ic v(pd)={vddpix-1.1} v(xdut.xcds.bottomr)=1.2 v(xdut.xcds.bottoms)=1.2
 
 * trim code
-.param bit0=0 bit1=0 bit2=0
-Vt0 t0source 0 {bit0*vdd}
-Rt0 t0source trim0 1k
-Vt1 t1source 0 {bit1*vdd}
-Rt1 t1source trim1 1k
-Vt2 t2source 0 {bit2*vdd}
-Rt2 t2source trim2 1k
+vtrim0 trim0_source 0 {vdd*(code-2*floor(code/2))}
+rtrim0 trim0_source trim0 1k
+vtrim1 trim1_source 0 {vdd*(floor(code/2)-2*floor(code/4))}
+rtrim1 trim1_source trim1 1k
+vtrim2 trim2_source 0 {vdd*floor(code/4)}
+rtrim2 trim2_source trim2 1k
 
-* amplifier, CDS network and next-stage loads, each block on its own supply sense
-Vsenseota vdda vddaota 0
-Vsensecmfb vdda vddacmfb 0
-Vsensebias vdda vddabias 0
-Xbias ibias vbnc vbpc iref vddabias 0 bias
-Xota inp inn outp outn trim0 trim1 trim2 ibias vbnc vbpc vcmfb vddaota 0 ota
-Xcmfb outp outn vrefp vrefn vcmfb ibias vddacmfb 0 cmfb
-Xcds col sr srb ss ssb sa sab orst inp inn outp outn vicm vrefp vrefn vdda vddpix 0 cds
-XCLP outp 0 cap_cmim w=25.8u l=25.8u
-XCLN outn 0 cap_cmim w=25.8u l=25.8u
-
-* differential drive of the bottom plates, connected only for the signal run
-* These reach the CDS network's inner nets by name, which holds while it stays a schematic.
-Vplates platessource 0 1.0 ac 0
-Vplater platersource 0 1.0 ac 0
-Rplates platessource xcds.bottoms 1e12
-Rplater platersource xcds.bottomr 1e12
-
-* DC servo through 1 TOhm, which sets outp - outn to the target and the input common mode to vicm
-* Its DM gain of 500 stays below 1e-4 of the loop above 1 MHz, and its CM gain of 1e4 overcomes gate and switch leakage.
-Vtarget target 0 -0.5
-Bservop servop 0 v = 0.7 + 500*(v(target) - v(outp) + v(outn)) + 1e4*(1.4 - v(inp) - v(inn))/2
-Bservon servon 0 v = 0.7 - 500*(v(target) - v(outp) + v(outn)) + 1e4*(1.4 - v(inp) - v(inn))/2
-Rservop servop inp 1T
-Rservon servon inn 1T
+* pixel, macro and next-stage load
+xpixel vddpix pixel_rst row col pd 0 pixel3t
+xdut col outp outn sr ss amp orst trim0 trim1 trim2 vicm vrefp vrefn ibias vdda vddpix 0 column
+cloadp outp 0 1p
+cloadn outn 0 1p
 
 .control
 set num_threads=1
-set psrrmin = 1000
-foreach code 0 1 2 3 4 5 6 7
-  let b0 = $code - 2*floor($code/2)
-  let b1 = floor($code/2) - 2*floor($code/4)
-  let b2 = floor($code/4)
-  alterparam bit0 = $&b0
-  alterparam bit1 = $&b1
-  alterparam bit2 = $&b2
+save v(outp) v(outn)
+set ripple = 10m
+set gain = 4.00
+set min_db = 1000
+set offnull_min_db = 1000
+
+* Run the two ends of the trim range. The ripple path through the OTA changes monotonically with the boost
+* strength, and the path through the column sink does not depend on the code.
+foreach code 0 7
+  alterparam code = $code
   reset
-  set psrrcode = 1000
-  foreach extreme -0.5 0.5
-    alter vtarget dc = $extreme
-    alter rplates r = 1e12
-    alter rplater r = 1e12
-    op
-    let missp = abs(v(inp) - 0.7)
-    let missn = abs(v(inn) - 0.7)
+
+  * take a dark line without ripple as the reference
+  tran 10n 7.8u 0 20n
+  linearize v(outp) v(outn)
+  let vod = v(outp) - v(outn)
+  set refplot = $curplot
+
+  * Put ripple at 1 MHz (band 1) and 1.167 MHz (band 2) on vdda together, band 1 at phases 0, 90, 180 and 270
+  * against the sampling edges and band 2 at 0, 90, 0 and 90. Sums and differences of the four errors then
+  * give each band's in-phase and quadrature parts, whose magnitude is the error at the band's worst phase.
+  foreach run 1 2 3 4
+    let phase1 = 90*($run - 1)
+    let phase2 = 90*(1 - $run + 2*floor($run/2))
+    let sine_part = $ripple*cos(phase1*pi/180)
+    let cosine_part = $ripple*sin(phase1*pi/180)
+    alter vsine1 dc = $&sine_part
+    alter vcosine1 dc = $&cosine_part
+    let sine_part = $ripple*cos(phase2*pi/180)
+    let cosine_part = $ripple*sin(phase2*pi/180)
+    alter vsine2 dc = $&sine_part
+    alter vcosine2 dc = $&cosine_part
+    tran 10n 7.8u 0 20n
+    linearize v(outp) v(outn)
     let vod = v(outp) - v(outn)
-    if (missp > 5m) | (missn > 5m)
-      echo Error: summing nodes off vicm at code $code, target $extreme: inp $&v(inp) inn $&v(inn) outp - outn $&vod
-    end
-    if ($extreme = 0.5) & (($code = 0) | ($code = 7))
-      let iota = i(vsenseota)*1e6
-      let icmfb = i(vsensecmfb)*1e6
-      let ibias = i(vsensebias)*1e6
-      echo supply_ota_code{$code}_ua = $&iota
-      echo supply_cmfb_code{$code}_ua = $&icmfb
-      echo supply_bias_code{$code}_ua = $&ibias
-    end
-
-    * ripple on the supply alone
-    alter vvdda acmag = 1
-    alter vplates acmag = 0
-    alter vplater acmag = 0
-    ac lin 1 1meg 1meg
-    let asupply = mag(v(outp) - v(outn))/mag(v(vdda))
-    set asup = $&asupply
-
-    * differential drive of the bottom plates alone
-    alter vvdda acmag = 0
-    alter rplates r = 100
-    alter rplater r = 100
-    alter vplates acmag = 0.5
-    alter vplater acmag = 0.5
-    alter @vplater[acphase] = 180
-    ac lin 1 1meg 1meg
-    let asignal = mag(v(outp) - v(outn))/mag(v(xcds.bottoms) - v(xcds.bottomr))
-    let rejection = 20*log10(asignal/$asup)
-    echo signal_gain_code{$code}_at{$extreme} = $&asignal, supply gain $asup
-    if rejection < $psrrcode
-      set psrrcode = $&rejection
-    end
-    destroy all
+    let error = vod - {$refplot}.vod
+    set plot$run = $curplot
   end
-  echo psrr_code{$code}_db = $psrrcode
-  if $psrrcode < $psrrmin
-    set psrrmin = $psrrcode
+  alter vsine1 dc = 0
+  alter vcosine1 dc = 0
+  alter vsine2 dc = 0
+  alter vcosine2 dc = 0
+
+  * combine the runs and refer the worst error in the valid window to the input
+  let window = (time ge 6.2u) & (time le 7.76u)
+  let in_phase1 = ({$plot1}.error - {$plot3}.error)/2
+  let quadrature1 = ({$plot2}.error - {$plot4}.error)/2
+  let in_phase2 = ({$plot1}.error + {$plot3}.error)/2
+  let quadrature2 = ({$plot2}.error + {$plot4}.error)/2
+  let error1_uv = 1e6*vecmax(sqrt(in_phase1^2 + quadrature1^2)*window)/$gain
+  let error2_uv = 1e6*vecmax(sqrt(in_phase2^2 + quadrature2^2)*window)/$gain
+  let rejection1 = 20*log10(1e6*$ripple/error1_uv)
+  let rejection2 = 20*log10(1e6*$ripple/error2_uv)
+  echo psrr_code{$code}_db = $&rejection1
+  echo psrr_code{$code}_error_uv = $&error1_uv
+  echo offnull_code{$code}_db = $&rejection2
+  echo offnull_code{$code}_error_uv = $&error2_uv
+  if rejection1 < $min_db
+    set min_db = $&rejection1
   end
+  if rejection2 < $offnull_min_db
+    set offnull_min_db = $&rejection2
+  end
+  destroy all
 end
-echo min_db = $psrrmin
+echo min_db = $min_db
+echo offnull_min_db = $offnull_min_db
 .endc
 .end

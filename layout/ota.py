@@ -26,6 +26,7 @@ TRUNK_PITCH = 0.60
 TRUNK_WIDTH = 0.30
 VIA_SIZE = 0.19
 VIA_PAD = 0.29
+STACK_PAD = 0.50
 GATE_STUB = 0.20
 DIFF_STUB = 0.16
 UPPER = {"da", "db"}
@@ -94,6 +95,14 @@ def via(cell, level, x, y, pad=VIA_PAD):
         box(cell, METAL[metal], x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
 
 
+def stack(cell, x, y, bottom, top, long=False):
+    """Vias from one metal up to another at one point. Long inner pads reach the minimum metal area by themselves."""
+    for level in range(bottom, top):
+        via(cell, level, x, y)
+    for metal in range(bottom + 1, top) if long else []:
+        box(cell, METAL[metal], x - STACK_PAD / 2, y - VIA_PAD / 2, x + STACK_PAD / 2, y + VIA_PAD / 2)
+
+
 def hwire(cell, level, x0, x1, y, width):
     box(cell, METAL[level], x0, y - width / 2, x1, y + width / 2)
 
@@ -127,6 +136,7 @@ class Block:
         self.library = library
         self.tracks = []  # (net, y, x0, x1, level)
         self.trunks = {}  # net: [x, ...]
+        self.spines = {}  # net: x of its Metal4 spine
 
     def place(self, cell, x, y):
         self.cell.add(gdstk.Reference(cell, (snap(x), snap(y))))
@@ -212,44 +222,199 @@ class Block:
                 vwire(self.cell, 3, x, min(ys) - 0.30, max(ys) + 0.30, TRUNK_WIDTH)
             self.trunks[net] = xs
         for net, y, x0, x1, level in self.tracks:
+            if net in self.spines:
+                continue
             xs = self.trunks.get(net, [])
             left, right = min([x0, *xs]), max([x1, *xs])
             hwire(self.cell, level, left - VIA_PAD / 2, right + VIA_PAD / 2, y, TRACK_WIDTH)
             for x in xs if level != 3 else []:
                 via(self.cell, 2 if level == 2 else 3, x, y)
 
+        # Run each mirror node up one Metal4 spine, its tracks stepping up to it
+        for net, x in self.spines.items():
+            ys = [y for name, y, *_ in self.tracks if name == net]
+            for name, y, x0, x1, level in self.tracks:
+                if name == net:
+                    width = NODE_WIDTH if level == 1 else TRACK_WIDTH
+                    hwire(self.cell, level, min(x0, x) - VIA_PAD / 2, max(x1, x) + VIA_PAD / 2, y, width)
+                    stack(self.cell, x, y, level, 4, long=True)
+            vwire(self.cell, 4, x, min(ys) - VIA_PAD / 2, max(ys) + VIA_PAD / 2, TRUNK_WIDTH)
+
     def labels(self, nets):
-        """Label each net on its first trunk, halfway along it."""
+        """Label each net on its first trunk or its spine, halfway along it."""
         for net in nets:
             ys = [y for name, y, *_ in self.tracks if name == net]
-            label(self.cell, 3, self.trunks[net][0], (min(ys) + max(ys)) / 2, net)
+            if net in self.spines:
+                label(self.cell, 4, self.spines[net], (min(ys) + max(ys)) / 2, net)
+            else:
+                label(self.cell, 3, self.trunks[net][0], (min(ys) + max(ys)) / 2, net)
 
     def columns(self, x_edge, nets, direction):
         return {net: x_edge + direction * (k + 1) * TRUNK_PITCH for k, net in enumerate(nets)}
 
 
-# OTA unit rows, outer end to centre: side (a or b) and device, mirrored about the centre with the sides swapped.
-# Then the segment bit of the row, and which mirror node runs nearest the fingers in the column and gate channels;
-# facing rows share a mirror node, and each node runs nearest in four of the eight channels.
-UNIT_ROWS = [
-    ("a3 b5 a5 b3 a23 bs a3 b5 as b23 a3 b3 a5 b5", 2, "da", "da"),
-    ("a3 b5 a5 b3 a23 bs a3 b5 as b23 a3 b3 a5 b5", 2, "da", "db"),
-    ("a3 b5 a5 b3 a23 bs a3 b5 as b23 a3 b3 a5 b5", 1, "db", "db"),
-    ("a3 b5 a5 b3 a23 b5 a3 b23 as b3 a3 b5 a5", 0, "db", "da"),
+# Mirror array: four rows of the 0.4u/0.3u PMOS finger on shared diffusion, two half strips a row, the right half the
+# mirror of the left with the sides swapped. Fingers pair up around a shared drain. Each row faces the Metal1 track of
+# one mirror node, which rows 1 and 2 (da) and rows 3 and 4 (db) share; the other node, the output drains and the
+# sources leave through the far side. A segment gate sits on the side of the node that it follows at code 7.
+# Rows: left half from the outer end to the centre, one token a pair; a single finger at the centre; segment bit;
+# node faced.
+MIRROR_ROWS = [
+    ("a3 b5 a23 b3 as a5 b3", None, 2, "da"),
+    ("b5 a3 b23 a5 bs b3 a5", None, 1, "da"),
+    ("b3 a5 b23 a3 bs b5 a3", None, 2, "db"),
+    ("a5 b3 a23 b5 a3 b5", "as", 0, "db"),
 ]
-UNIT_ROW_FINGERS = 15
+FINGER = 0.68
+STRIP_GAP = 0.28
+BAR = (0.10, 0.50)
+CONTACT = 0.33
+NODE_TRACK = 0.85
+NODE_WIDTH = 0.20
+CHANNEL = 2 * NODE_TRACK
+FAR_TRACKS = {"seg": 1.36, "xp": 1.92, "xn": 2.48}
+TAP_OFFSET = 3.04
+SPINE_GAP = 0.60
 OTA_PORTS = "inp inn outp outn trim0 trim1 trim2 vbn vbnc vbpc vcmfb vdda vss".split()
 
 
-def unit(token, bit, mirrored):
+def swap(net):
+    if net[:2] in ("ga", "gb"):
+        return ("gb" if net[1] == "a" else "ga") + net[2:]
+    return {"da": "db", "db": "da", "xp": "xn", "xn": "xp"}.get(net, net)
+
+
+def follows(net):
+    """The mirror node that a gate net moves with at code 7: a segment gate follows the other side's node."""
+    if net in ("da", "db"):
+        return net
+    if net[:2] in ("ga", "gb"):
+        return "db" if net[1] == "a" else "da"
+    return None
+
+
+def finger(token, bit):
     side, role = token[0], token[1:]
-    if mirrored:
-        side = "b" if side == "a" else "a"
     own, other = ("da", "db") if side == "a" else ("db", "da")
-    gate, drain = {"3": (own, own), "5": (own, "xp" if side == "a" else "xn"), "23": (other, own),
-                   "s": (f"g{side}{bit}", own)}[role]
-    columns = [drain, "vdda"] if mirrored else ["vdda", drain]
-    return Mos("pmos", "0.4u", "0.3u", gate, columns)
+    return {"3": (own, own), "5": (own, "xp" if side == "a" else "xn"), "23": (other, own),
+            "s": (f"g{side}{bit}", own)}[role]
+
+
+def half_strip(pairs, single, bit):
+    """Gates and columns of a left half from the outer end: a dummy, then pairs of fingers around their drains."""
+    gates, columns = ["vdda"], ["vdda", "vdda"]
+    for token in pairs.split():
+        gate, drain = finger(token, bit)
+        gates += [gate, gate]
+        columns += [drain, "vdda"]
+    if single:
+        gate, drain = finger(single, bit)
+        gates.append(gate)
+        columns.append(drain)
+    return gates, columns
+
+
+def mirror_row(block, edge, direction, node, pairs, single, bit, taps):
+    """Draw one row whose active edge toward its node track is at y = edge, the track lying on side direction (+1 up,
+    -1 down). Node taps, far-side tracks and source escapes are collected in taps as {(net, y, level): [x, ...]}."""
+    far = swap(node)
+    gates, columns = half_strip(pairs, single, bit)
+    halves = [(gates, columns), ([swap(net) for net in reversed(gates)], [swap(net) for net in reversed(columns)])]
+    count = len(gates)
+    pcell = block.library.get("pmos", w=f"{count * 0.4:.1f}u", l="0.3u", ng=str(count))
+    width = count * FINGER + 0.30
+    back = edge - direction * 0.40
+    middle = (edge + back) / 2
+
+    def near(d):
+        return edge + direction * d
+
+    def away(d):
+        return back - direction * d
+
+    def span(cell, layer, x0, x1, y0, y1):
+        box(cell, layer, x0, min(y0, y1), x1, max(y0, y1))
+
+    cell = block.cell
+    for k, (gates, columns) in enumerate(halves):
+        origin = -STRIP_GAP / 2 - width if k == 0 else STRIP_GAP / 2
+        block.place(pcell, origin, min(edge, back))
+        column_x = [origin + 0.15 + i * FINGER for i in range(len(columns))]
+        finger_x = [origin + 0.49 + j * FINGER for j in range(count)]
+
+        # Tie node drains to their tracks in Metal1, and lift sources and output drains to Metal3 escapes
+        for x, net in zip(column_x, columns):
+            if net in (node, far):
+                side, y0 = (near, edge) if net == node else (away, back)
+                span(cell, METAL[1], x - 0.08, x + 0.08, y0, side(NODE_TRACK + NODE_WIDTH / 2))
+                taps.setdefault((net, side(NODE_TRACK), 1), []).append(x)
+                continue
+            target = away(TAP_OFFSET) if net == "vdda" else away(FAR_TRACKS[net])
+            box(cell, METAL[1], x - 0.105, middle - 0.145, x + 0.105, middle + 0.145)
+            stack(cell, x, middle, 1, 3)
+            span(cell, METAL[2], x - VIA_PAD / 2, x + VIA_PAD / 2, middle, away(0.155))
+            span(cell, METAL[3], x - 0.10, x + 0.10, middle, target)
+            via(cell, 2, x, target)
+            if net != "vdda":
+                taps.setdefault((net, target, 2), []).append(x)
+
+        # Join each pair's gates with a poly bar, contacted beside their drain; a single finger's bar reaches its drain
+        contacts = []
+        for i, net in enumerate(columns):
+            if net == "vdda":
+                continue
+            pair = [j for j in (i - 1, i) if 0 <= j < count]
+            assert len({gates[j] for j in pair}) == 1
+            x = column_x[i]
+            ends = [x, *(finger_x[j] for j in pair)]
+            contacts.append((x, min(ends) - 0.15, max(ends) + 0.15, gates[pair[0]]))
+
+        # Tie each dummy's gate to its outer source
+        for j, net in enumerate(gates):
+            if net == "vdda":
+                outer = column_x[j] if k == 0 else column_x[j + 1]
+                contacts.append((outer, min(outer, finger_x[j]) - 0.15, max(outer, finger_x[j]) + 0.15, net))
+                span(cell, METAL[1], outer - 0.08, outer + 0.08, back, away(CONTACT + 0.13))
+
+        for x, x0, x1, net in contacts:
+            side = near if follows(net) == node else away
+            span(cell, POLY, x0, x1, side(BAR[0]), side(BAR[1]))
+            span(cell, CONT, x - 0.08, x + 0.08, side(CONTACT - 0.08), side(CONTACT + 0.08))
+            if net in (node, far):
+                span(cell, METAL[1], x - 0.08, x + 0.08, side(CONTACT - 0.13), side(NODE_TRACK + NODE_WIDTH / 2))
+                taps.setdefault((net, side(NODE_TRACK), 1), []).append(x)
+            elif net != "vdda":
+                y = side(CONTACT)
+                box(cell, METAL[1], x - 0.16, y - 0.145, x + 0.16, y + 0.145)
+                via(cell, 1, x, y)
+                if side is away:
+                    span(cell, METAL[2], x - 0.10, x + 0.10, y, away(FAR_TRACKS["seg"]))
+                    y = away(FAR_TRACKS["seg"])
+                taps.setdefault((net, y, 2), []).append(x)
+
+    # Fill the implant across the centre gap
+    box(cell, PSD, -STRIP_GAP / 2 - width - 0.18, min(edge, back) - 0.30, STRIP_GAP / 2 + width + 0.18,
+        max(edge, back) + 0.30)
+    return width + STRIP_GAP / 2
+
+
+def mirror_array(block, bottom):
+    """Ntap, rows 1 and 2 about their da track, ntap, rows 3 and 4 about their db track, ntap. Returns the top edge
+    and the outer x of the strips."""
+    taps = {}
+    half = 0.0
+    y = block.tap("ntap1", bottom, -19.0, 19.0, "vdda") - 0.5
+    for first, second in (MIRROR_ROWS[0:2], MIRROR_ROWS[2:4]):
+        near_edge = y + TAP_OFFSET + 0.40
+        half = max(half, mirror_row(block, near_edge, 1, first[3], first[0], first[1], first[2], taps))
+        far_edge = near_edge + CHANNEL
+        half = max(half, mirror_row(block, far_edge, -1, second[3], second[0], second[1], second[2], taps))
+        y = far_edge + 0.40 + TAP_OFFSET
+        y = block.tap("ntap1", y - 0.5, -19.0, 19.0, "vdda") - 0.5
+    for (net, track_y, level), xs in taps.items():
+        block.track(net, track_y, min(xs), max(xs), level)
+    block.spines.update({"da": -half - SPINE_GAP, "db": half + SPINE_GAP})
+    return y + 0.5
 
 
 def ota(library):
@@ -316,30 +481,16 @@ def ota(library):
                Mos("pmos", "8u", "0.5u", "vbpc", ["xn", "outn"] * 2 + ["xn"], ng=4)]
     top = block.row(top + 1.0, devices, 1.0, ["vbpc"], ["outp", "xp", "xn", "outn"])
 
-    # Mirror, output, boost and segment fingers, with a dummy at each row end
-    y = block.tap("ntap1", top + 0.60, -19.0, 19.0, "vdda") + 0.75
-    dummy = Mos("pmos", "0.4u", "0.3u", "vdda", ["vdda", "vdda"])
-    for k, (pattern, bit, column_inner, gate_inner) in enumerate(UNIT_ROWS):
-        tokens = pattern.split()
-        half = [unit(token, bit, False) for token in tokens]
-        mirror = [unit(token, bit, True) for token in reversed(tokens)]
-        ends = [dummy] * (UNIT_ROW_FINGERS - len(tokens))
-        columns = ["da", "xp", "vdda", "xn", "db"] if column_inner == "da" else ["db", "xn", "vdda", "xp", "da"]
-        gates = [f"ga{bit}", "vdda", f"gb{bit}"]
-        gates = ["da", *gates, "db"] if gate_inner == "da" else ["db", *gates[::-1], "da"]
-        top = block.row(y, ends + half + mirror + ends, 0.28, gates, columns)
-        y = top + 0.40
-        if k == 1:
-            y = block.tap("ntap1", y + 0.20, -19.0, 19.0, "vdda") + 0.75
-    y = block.tap("ntap1", y + 0.34, -19.0, 19.0, "vdda")
+    # Mirror, output, boost and segment fingers
+    y = mirror_array(block, top + 0.60)
     well_top = y + 0.8
 
     # Draw one well over every PMOS row
     box(block.cell, NWELL, -20.0, well_bottom, 20.0, well_top)
 
-    # Trunks, a-side nets on the left and b-side nets on the right
-    left = "da vss vdda tail xp outp yp inp ga0 ga1 ga2 trim0 trim1 trim2 vbn".split()
-    right = "db vss vdda tail xn outn yn inn gb0 gb1 gb2 trim0b trim1b trim2b vbnc vbpc vcmfb".split()
+    # Trunks, a-side nets on the left and b-side nets on the right; a segment gate beside the node it follows
+    left = "vss vdda tail xp outp yp inp gb0 gb1 gb2 trim0 trim1 trim2 vbn".split()
+    right = "vss vdda tail xn outn yn inn ga0 ga1 ga2 trim0b trim1b trim2b vbnc vbpc vcmfb".split()
     columns = {}
     for net, x in block.columns(-19.4, left, -1).items():
         columns.setdefault(net, []).append(x)

@@ -10,7 +10,19 @@ XMB1C vbp vbpc vbpx vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u
 XMBP vbp vbp vdda vdda sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ 0.5 uA/um, weak inversion, long L for output resistance
 
 * column sink reference
-XMBS iref_sink vbp vdda vdda sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ 1 uA, saturated with 0.24 V across it
+* The reference's drain is held by a regulated cascode and its mirror is cascoded on both sides, so the sink's
+* current does not follow vdda ripple. XMRU starts the loop, which would otherwise rest at zero current.
+XMR1 rx ibias vss vss sg13_lv_nmos w=2u l=1u ng=2 as=0.58p ad=0.29p ps=5.16u pd=2.58u $ two bias units, 2 uA with rx held near their own Vgs
+XMR1C rp rg rx vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ narrow, because its drain capacitance on rp is mirrored as 1 MHz ripple
+XMRA rg rx vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ one bias unit, holds rx against the ripple on rp
+XMRP rpx rp vdda vdda sg13_lv_pmos w=4u l=1u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u $ 2 uA diode, twice the output, so rp's own capacitance passes on half the ripple
+XMRPC rp vbpc rpx vdda sg13_lv_pmos w=4u l=0.5u ng=2 as=1.16p ad=0.58p ps=9.16u pd=4.58u $ gives XMRP the drain voltage of XMRS
+XMRS rsx rp vdda vdda sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ 1 uA into the sink diode
+XMRSC iref_sink vbpc rsx vdda sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ output cascode, long so that its source follows vbpc as XMRPC's does although its drain stays still
+XMRL rlx rp vdda vdda sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ 0.5 uA load of XMRA
+XMRLC rg vbpc rlx vdda sg13_lv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ cascoded, so the load carries no ripple into rx
+XMRU rg vbpc vdda vdda sg13_lv_pmos w=0.15u l=10u ng=1 as=0.044p ad=0.044p ps=0.88u pd=0.88u $ start-up trickle near 30 nA, small so its ripple stays out of rx
+XCRD vdda rx cap_cmim w=2.4u l=2.4u $ 9 fF: the current it puts into rx leaves XMR1C, and cancels the 1 MHz current that the capacitance of rp and of XMRSC's drain draws through the mirror
 
 * NMOS cascode gate
 XMBN vbnc vbp vdda vdda sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u $ 1 uA
@@ -27,4 +39,7 @@ CWVBPX vbpx vss 1f
 CWVBNC vbnc vss 5f
 CWVBPC vbpc vss 5f
 CWIREF iref_sink vss 5f
+CWRP rp vss 1f
+CWRG rg vss 1f
+CWRX rx vss 1f
 .ends bias

@@ -30,10 +30,10 @@ XMIP orstb orst vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.
 XMIN orstb orst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ half the PMOS width for a mid-rail threshold
 
 * Input reset gates
-XMRPN inp orst vicm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ small for low injection onto the summing node, holds DC only
-XMRPP inp orstb vicm vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ carries vicm 0.70 V at 1.14 V where the NMOS is weak
-XMRNN inn orst vicm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ matches the inp gate so injection is common mode
-XMRNP inn orstb vicm vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ matches the inp gate
+XMRPN inp orst vicm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ holds the top plate against supply ripple while the samples are taken; 0.5u left 54 uV at 1.167 MHz (slow)
+XMRPP inp orstb vicm vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ carries vicm 0.70 V at 1.14 V where the NMOS is weak, so it sets the ripple at slow
+XMRNN inn orst vicm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ matches the inp gate so injection is common mode
+XMRNP inn orstb vicm vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ matches the inp gate
 
 * Output reset gates
 XMOPN outp orst vrefn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ 3 kOhm at 0.35 V, holds outp against the OTA's 1.6 MOhm

@@ -91,12 +91,18 @@ the trimmed code to 85 C and 1.14 V.
 | vdda, vss | supply | 1.14 to 1.26 V | OTA, CMFB, bias, lv gates |
 | vddpix | supply | 3.0 to 3.6 V | hv switches, level shifters, column current through the pixel |
 | col | analog in | 0.25 to 2.0 V | column line |
-| outp, outn | analog out | 0.30 to 0.90 V | to the next stage, 1 pF each; valid from 6.2 us to 7.80 us of the line |
+| outp, outn | analog out | 0.30 to 0.90 V | to the next stage, 1 pF each; valid from 6.2 us to 7.80 us of the line; an over-range pixel drives them to the rails (see below) |
 | vicm | reference | 0.70 V | OTA input common mode during reset |
 | vrefp, vrefn | reference | 0.85 V, 0.35 V | outn and outp during reset (the dark level) |
 | ibias | bias in | 5 uA into the pin | all mirrors |
 | sr, ss, orst, amp | 1.2 V logic | phases | sample reset, sample signal, OTA reset, amplify |
 | trim0, trim1, trim2 | 1.2 V logic | static | gain trim code |
+
+A pixel swing beyond 250 mV drives the outputs out of their range, because the output stage has no clamp. A
+line at twice full scale takes outp and outn to the rails, about 0 V and 1.15 V at typical, and the next stage
+must accept that level on its inputs. orst resets the outputs at the end of every line, so the next line is not
+disturbed: in the column bench the line after a 2x over-range line reads within 0.05 mV of the same level read
+before it (first_error_mv, schematic, `signoff run signoff/column.toml` of the first landing).
 
 The sequencer (`rtl/sequencer.sv`) makes the phases from the 25 MHz clock. A line starts at the clock edge that
 samples `line_start`, and between lines the sequencer waits with orst high. Its `out_valid` output falls one clock
