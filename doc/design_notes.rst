@@ -28,6 +28,33 @@ Column level
    reset level. The design keeps the 0.25 V floor for the sink, and the sampling switches are sized for the top
    end.
 
+Supply ripple through the column sink
+   The column sink took its reference from a PMOS mirror on vdda, so 10 mV of ripple at 1.1 MHz moved the sink
+   current, and with it the column through the pixel's output impedance, between the two samples: 0.83 mV of
+   input-referred error at tt. At 1 MHz the CDS subtraction hid it, because the samples are three periods apart.
+   The reference now has its drain held by a regulated cascode and its mirror cascoded on both sides, and a 9 fF
+   capacitor from vdda into the regulation node cancels the current that the mirror's own gate and drain
+   capacitance draws at the ripple frequency. With the sink reference replaced by an ideal current source, the
+   error at slow and code 0 moved only from 55.9 uV to 55.1 uV, so the sink is no longer the path.
+
+Operating point of the regulated sink reference
+   With a start-up trickle of about 30 nA from a 10 um PMOS, the reference's regulation loop made gmin stepping
+   fail: every operating point took source stepping, about 12 s against 4 s, several benches fell back to a
+   transient operating point, and the noise bench at slow found none. A 3 um trickle of 0.14 uA at slow converges
+   with gmin stepping, and the ripple error at 1.167 MHz moved only from 31.7 uV to 33.0 uV at slow. Taking the
+   regulation amplifier's load from the PMOS reference instead removed the zero-current state too, but carried
+   that reference's ripple into the loop: 50.4 uV at slow.
+
+Top-plate ripple through the input reset gates
+   With the sink repaired, the column still read 55.9 uV of input-referred error at 1.167 MHz at slow and code 0
+   (45.0 dB against 46 dB), with the OTA and CMFB extracted. Running the OTA and its bias from a clean supply took
+   it to 2.3 uV; a clean supply for the CMFB, the CDS gates or the level shifters alone changed nothing. The OTA
+   moves its summing nodes with vdda, and each sample capacitor keeps its top plate's ripple from the moment its
+   sample ends, which the subtraction does not cancel off the 1 MHz null. The 0.5 um input reset gates were
+   about the only impedance holding the top plates at slow, where the NMOS half is weak at 0.70 V. Gates of
+   1 um, both halves, bring it to 31.7 uV (50.0 dB); wider NMOS halves alone gave 48.3 uV and wider output reset
+   gates 57.7 uV.
+
 CDS network
 -----------
 
@@ -86,8 +113,39 @@ Common-mode excursion during the step
    fell from 18 mV to 4 mV, and the common-mode phase margin is 71.0 deg at worst. The row is met, so no third
    attempt was made.
 
+Servo on a rail at slow
+   With the drawn OTA, the operating point of the OTA's own DC-gain bench at slow and code 7 found a solution with
+   the inputs far outside the supplies and the outputs at a rail, and the servo missed its target. Bounding the
+   servo's drive made it worse, because the common-mode term must make up the drop of the gate current through
+   1 TOhm. The bench now starts every operating point at the balanced state with .nodeset, and gives 61.4 dB at
+   slow.
+
+Mirror-node wiring of the first drawn OTA
+   The first layout put about 85 fF of wiring on each mirror node, which moved the code-7 mirror pole from 55 to
+   62 MHz on the schematic down to 23 MHz, and left the hold windows with 41.8 deg of phase margin at slow and
+   39.0 deg at fast against 45 deg. The mirror fingers now share their diffusion strips, each node has its own M1
+   track along its row and one M4 spine between the rows, and the mirror nodes carry 38.5 fF each. The hold margin
+   is back over 45 deg at every corner; the figures are in the results table of the README.
+
 Parameter named ln
    A .param named ln collides with ngspice's ln() and gives "Undefined parameter". It was renamed.
+
+Layout
+------
+
+Minimum area of short trunks
+   A short M3 trunk between two vias failed rule M3.d (minimum area). The via pads of such trunks are drawn long
+   enough to meet the area alone.
+
+Tracks that overlapped
+   Two M2 tracks drawn at the same offset merged vrefp with vdda, and the capacitor bottom plates of the CMFB's
+   sense and reference dividers merged. LVS found both as shorts; every track now has its own offset in the
+   script's routing grid.
+
+Coupling between the mirror nodes
+   With da and db on neighbouring M2 tracks, the two mirror nodes coupled by 54 fF, which the differential mode
+   sees twice. A wider pitch did not help, because the via pads faced each other 0.18 um apart. The mirror nodes
+   now run on M3 and M4, clear of the M2 tracks.
 
 Trim and benches
 ----------------
@@ -120,3 +178,11 @@ Measures in .control
 Power-up reset edge
    orst rises at power-up as the sequencer takes its reset state, so a measure of the first rising edge of orst
    found the reset edge and not the end of the line. The measures take the second edge.
+
+Cost of the ripple bench
+   Whole sampling cycles at every code, each ripple band at four phases on its own, took about 7 minutes of CPU
+   a code, far too long for 16 samples at three corners. The bench now runs codes 0 and 7, the ends of the trim
+   range, and puts both bands on vdda together in four runs besides a reference run: band 1 at 0, 90, 180 and
+   270 deg and band 2 at 0, 90, 0 and 90 deg. Band 1's parts come from differences of opposite phases, free of
+   the reference; band 2's carry any even-order response to band 1, which can only make its figure worse. A run
+   of one sample takes about 100 s.

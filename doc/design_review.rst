@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before the first circuit, by reading and hand calculation only. Each finding below gives the
 failing case, its severity, the fix that the design carries or the reason for none, and the bench or run that
-covers it. Figures are from the schematic with estimated wire loads. Unless another command is named, they come from
-``signoff run signoff/column.toml`` on this landing.
+covers it. Unless another command is named, figures come from ``signoff run signoff/column.toml`` on this landing,
+with the OTA and CMFB simulated from their extracted layouts and every other block from its schematic.
 
 First review
 ------------
@@ -31,20 +31,23 @@ First review
      - Breaks phase_margin
      - B = 1, every mirror, boost and segment device one PMOS finger of 0.4/0.3 um, k from 0.40 to 0.75 in steps
        of 0.05.
-     - stability bench: mirror pole at code 7 is 55 MHz slow, 62 MHz tt, against a crossover of 9.1 to 9.6 MHz;
-       smallest DM phase margin 83.3 deg. The extracted run waits for the layout.
+     - stability bench: on the schematic the mirror pole at code 7 was 55 MHz slow and 62 MHz tt, against a
+       crossover of 9.1 to 9.6 MHz. With the OTA extracted it is 19.4 MHz slow and 31.1 MHz fast, and the
+       smallest DM phase margin is 74.8 deg (slow).
    * - R3
      - Narrow segment fingers change k with the corner, and mismatch can push one column past 0.9.
      - Breaks loop_gain and the function
      - One finger for every mirror and boost device, so k is a finger-count ratio, 0.75 at code 7.
-     - loopgain bench, k_max 0.750 at tt, slow and fast. The 16-sample mismatch run of the loopgain bench has not
-       been run yet.
+     - loopgain bench, k_max 0.750 at tt, slow and fast; 16 samples at code 7 in the row loopgain_mismatch (see
+       L2).
    * - R4
      - k read as an impedance ratio reads 0.75 for a true 0.818, and a true 0.97 could pass.
      - False pass of loop_gain
      - gm23 and gm3 read as device transconductances, a drive at one mirror node and the current at the other,
        with the tail and the output mirror drain held.
-     - loopgain bench, k against the device probes within 0.1% at codes 0 and 7 (k_probe_error_pct)
+     - loopgain_probes bench on the schematic (``signoff sim signoff/column.toml loopgain_probes --corner tt
+       --schematic``): both sides agree with the device probes within 0.002% at codes 0 and 7. Device probes do
+       not reach an extracted netlist, so CI does not run it.
    * - R5
      - In the amplify configuration the OTA inputs touch only capacitors and off switches, so .op has no point,
        and a mismatch sample rails the outputs.
@@ -115,3 +118,51 @@ Second review
        reset window is an output of the sequencer, timed from line start.
      - sequencer_cosim bench with a line start 25 clocks late; the column bench drives the pixel reset from the
        sequencer. The self-checking bench with an irregular gap is not built yet.
+
+Review of the first landing
+---------------------------
+
+The findings T1 to T4 of the review of the first landing, in the document "Design review", section "Review of the
+first landing", are entered here under the project's own ids.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering bench or run
+   * - L1 (T1)
+     - The 1 MHz row was met only through the CDS null: the samples are three periods of 1 MHz apart. At
+       1.1 MHz the column read 0.83 mV of input-referred error for 10 mV of ripple, through the column sink's
+       reference current. The psrr bench ran the amplify phase in AC without the column sink.
+     - Breaks the intent of psrr and psrr_mismatch
+     - The sink reference has a regulated cascode, a cascoded mirror and a small cancelling capacitor, and the
+       input reset gates are 1 um wide so that they hold the top plates against the OTA's ripple. The psrr bench
+       runs whole sampling cycles with the pixel and the column sink, ripple through the supply's resistance at
+       four phases, and both bands at once.
+     - psrr bench: psrr 55.7 dB (slow), psrr_mismatch 54.4 dB (tt, sample 3), and the project's row
+       psrr_offnull at 1.167 MHz 48.0 dB (slow), 50.6 dB (tt), 52.9 dB (fast).
+   * - L2 (T2)
+     - Under mismatch at code 7 the two boost sides split, so a one-sided bench reads a latch where there is
+       none.
+     - False alarm or false pass of loop_gain
+     - The loopgain bench reads gm23/gm3 and gm24/gm4 as device transconductances, and their geometric mean,
+       the loop's gain.
+     - loopgain bench, 16 samples at tt in the project's row loopgain_mismatch: at code 7 the loop reads 0.712
+       to 0.779, while one side reads 0.589 to 1.058 and the other 0.489 to 0.939.
+   * - L3 (T3)
+     - The output common mode moved 54.9 mV during the 1 V step at slow and code 7, against 50 mV.
+     - Erodes settling margin
+     - Attempt 2 doubled the CMFB's transconductance from output common mode to sink current (see the design
+       notes, "Common-mode excursion during the step").
+     - settle bench, the project's row settle_cm_excursion: 39.9 mV worst (slow, code 7); settling 309 ns
+       (slow).
+   * - L4 (T4)
+     - A 2x over-range line drives the outputs to the rails, with no clamp.
+     - None for this macro; a next stage must accept the rails
+     - None in the circuit. The README states the over-range output where the pins are described.
+     - column bench, first_error_mv: the line after the over-range line against the same level before it.
+

@@ -21,7 +21,7 @@ XMRS rsx rp vdda vdda sg13_lv_pmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=
 XMRSC iref_sink vbpc rsx vdda sg13_lv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u $ output cascode, long so that its source follows vbpc as XMRPC's does although its drain stays still
 XMRL rlx rp vdda vdda sg13_lv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ 0.5 uA load of XMRA
 XMRLC rg vbpc rlx vdda sg13_lv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ cascoded, so the load carries no ripple into rx
-XMRU rg vbpc vdda vdda sg13_lv_pmos w=0.15u l=10u ng=1 as=0.044p ad=0.044p ps=0.88u pd=0.88u $ start-up trickle near 30 nA, small so its ripple stays out of rx
+XMRU rg vbpc vdda vdda sg13_lv_pmos w=0.15u l=3u ng=1 as=0.044p ad=0.044p ps=0.88u pd=0.88u $ start-up trickle, 0.14 uA at slow; at l = 10u the operating point needed source stepping and failed at slow
 XCRD vdda rx cap_cmim w=2.4u l=2.4u $ 9 fF: the current it puts into rx leaves XMR1C, and cancels the 1 MHz current that the capacitance of rp and of XMRSC's drain draws through the mirror
 
 * NMOS cascode gate

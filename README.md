@@ -25,34 +25,45 @@ capacitor.
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, at the corners of the specification:
-tt (1.20 V, 27 C), slow (ss, 1.14 V, -20 C, wcs passives) and fast (ff, 1.26 V, 85 C, bcs passives). The OTA is
-not drawn yet, so no figure comes from an extracted layout. The runs are named in the last column.
+The figures below come from `signoff run signoff/column.toml` and `signoff run signoff/ota.toml` on this landing, at
+the corners of the specification: tt (1.20 V, 27 C), slow (ss, 1.14 V, -20 C, wcs passives) and fast (ff, 1.26 V,
+85 C, bcs passives). In every bench the OTA and CMFB are simulated from their extracted layouts (layout/ota.py,
+extracted by Magic with capacitance only) and every other block from its schematic with estimated wire loads. The
+last column names the bench.
 
-| Row of the specification | Limit | Worst figure | Where | Run |
-|---|---|---|---|---|
-| column gain, whole column at typical, code 4 | 3.90 to 4.10 | 4.003 | tt | column |
-| column gain, whole column, code 4 | 3.80 to 4.20 | 3.953 | fast | column |
-| first line after power-up against the same level two lines later | at most 1 mV | 0.55 mV | slow | column |
-| open-loop differential DC gain at the trimmed code | at least 50 dB | 52.6 dB | fast | trim |
-| column gain error after trim | within 0.75% | -0.31% | fast | trim |
-| local loop gain gm23/gm3, largest over codes | at most 0.9 | 0.750 | slow | loopgain |
-| phase margin, differential, smallest over codes | at least 55 deg | 83.3 deg | slow | stability |
-| phase margin, common mode, smallest over codes | at least 55 deg | 77.7 deg | fast | stability |
-| settling to 0.1% of a 1 V step into 1 pF, slowest code | at most 1000 ns | 297 ns | slow | settle |
-| input-referred rejection of 1 MHz ripple on vdda | at least 46 dB | 58.9 dB | fast | psrr |
-| the same over 16 mismatch samples | at least 46 dB | 56.0 dB | tt, sample 12 | psrr |
-| power, both supplies and the bias input | at most 160 uW | 65.2 uW | tt | column |
-| noise referred to the column line, a .noise estimate (stretch) | at most 600 uV | 342 uV | fast | noise |
-| output offset sigma, untrimmed, 16 samples (stretch) | at most 3 mV | 11.3 mV, unmet | tt | offset |
-| gain error after trim at 85 C and 1.14 V (the project's own) | within 0.75% | -0.38% | fast | trim |
-| DC gain at the trimmed code at 85 C and 1.14 V (the project's own) | at least 50 dB | 51.9 dB | tt | trim |
-| output common-mode excursion during the step (the project's own) | at most 50 mV | 54.9 mV, unmet | slow | settle |
+| Row | Limit | Worst figure | Where | Source | Bench |
+|---|---|---|---|---|---|
+| column gain, whole column at typical, code 4 | 3.90 to 4.10 | 4.003 | tt | extracted OTA and CMFB | column |
+| column gain, whole column, code 4 | 3.80 to 4.20 | 3.952 | fast | extracted OTA and CMFB | column |
+| first line after power-up, and the line after a 2x over-range line, against the same level later | at most 1 mV | 0.079 mV | fast | extracted OTA and CMFB | column |
+| open-loop differential DC gain at the trimmed code | at least 50 dB | 52.6 dB | fast | extracted OTA and CMFB | trim |
+| column gain error after trim | within 0.75% | -0.30% | fast | extracted OTA and CMFB | trim |
+| local loop gain gm23/gm3, largest over codes | at most 0.9 | 0.750 | slow | extracted OTA and CMFB | loopgain |
+| phase margin, differential, smallest over codes | at least 55 deg | 74.8 deg | slow | extracted OTA and CMFB | stability |
+| phase margin, common mode, smallest over codes | at least 55 deg | 74.5 deg | fast | extracted OTA and CMFB | stability |
+| settling to 0.1% of a 1 V step into 1 pF, slowest code | at most 1000 ns | 309 ns | slow | extracted OTA and CMFB | settle |
+| input-referred rejection of 1 MHz ripple on vdda, whole sampling cycles | at least 46 dB | 55.8 dB | slow | extracted OTA and CMFB | psrr |
+| the same over 16 mismatch samples | at least 46 dB | 53.7 dB | tt, sample 7 | extracted OTA and CMFB | psrr |
+| power, both supplies and the bias input | at most 160 uW | 69.3 uW | tt | extracted OTA and CMFB | column |
+| noise referred to the column line, a .noise estimate (stretch) | at most 600 uV | 285 uV | fast | extracted OTA and CMFB | noise |
+| output offset sigma, untrimmed, 16 samples (stretch) | at most 3 mV | 13.2 mV, unmet | tt | extracted OTA and CMFB | offset |
+| gain error after trim at 85 C and 1.14 V (own) | within 0.75% | -0.38% | fast | extracted OTA and CMFB | trim |
+| DC gain at the trimmed code at 85 C and 1.14 V (own) | at least 50 dB | 51.96 dB | tt | extracted OTA and CMFB | trim |
+| output common-mode excursion during the step (own) | at most 50 mV | 39.8 mV | slow | extracted OTA and CMFB | settle |
+| phase margin in the one-clock hold windows, code 7 (own) | at least 45 deg | 47.2 deg | tt | extracted OTA and CMFB | stability |
+| loop gain at code 7, geometric mean of both sides, 16 samples (own) | at most 0.9 | 0.779 | tt, sample 2 | extracted OTA and CMFB | loopgain |
+| rejection of ripple at 1.167 MHz, the CDS comb's peak (own) | at least 46 dB | 49.3 dB | slow | extracted OTA and CMFB | psrr |
+| OTA open-loop DC gain at code 7, OTA alone (own, ota.toml) | at least 50 dB | 54.8 dB | fast | extracted OTA and CMFB | core |
+| CMFB common-mode loop phase margin, CMFB alone (own, ota.toml) | at least 55 deg | 75.9 deg | fast | extracted OTA and CMFB | core |
 
-The figures come from `signoff run signoff/column.toml` on the schematic of this landing. At the trim
+The OTA and CMFB layouts pass the kit's DRC, LVS and extraction in `signoff run signoff/ota.toml`. At the trim
 point (27 C, 1.20 V) the search picks code 3 at tt, 2 at slow and 5 at fast, so the range spans every process
-corner with room on both sides. At code 7 the mirror pole sits at 55 to 62 MHz against a loop crossover of 9.1 to
-9.6 MHz, and the hold configuration keeps 59 deg of phase margin.
+corner with room on both sides. With the OTA extracted, the code-7 mirror pole sits at 19.4 MHz at slow and
+31.1 MHz at fast, against a loop crossover near 8 MHz.
+
+The trim procedure is proven at every process corner of the kit in [the trim sweep](doc/trim_sweep.rst), and the
+block benches at the crossings of the specification's ranges are recorded in [the crossings](doc/crossings.rst).
+Both run outside CI, with `make trim-sweep` and `make crossings`.
 
 ![Column gain against trim code at the trim point](doc/trim_gain.png)
 
@@ -78,11 +89,20 @@ While you work on one bench, run it at one corner, for example
 
 The project needs `signoff`, the sign-off command installed on the machine. Read `signoff help` for its checks.
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
-on the pending list, which is the state of this first cut.
+on the pending list, `signoff/pending`, which is the state of this macro until the model, the sequencer's own
+bench and flow, and the datasheet are built.
 
-`signoff/column.toml` holds every row of the specification through `signoff/column.limits.toml`, an exact copy of
-the locked limits, and `signoff lock` checks that copy. It also holds two rows of the project's own, which take
-the trimmed code to 85 C and 1.14 V.
+| configuration | what it judges |
+|---|---|
+| `signoff/column.toml` | every row of the specification through `signoff/column.limits.toml`, an exact copy of the locked limits that `signoff lock` checks, and the rows of the project's own; the OTA and CMFB come from their extracted layouts, every other block from its schematic |
+| `signoff/ota.toml` | DRC, LVS and extraction of the OTA and CMFB layouts, and one row on each block alone |
+
+Each configuration also plants a fault in a copy of the project and checks that it is caught:
+
+| fault | slip | caught by |
+|---|---|---|
+| `tests/faults/sink_cancel_cap_to_vss.patch` | the sink reference's cancelling capacitor returns to vss | the row psrr_offnull |
+| `tests/faults/ota_input_gate_swapped.patch` | one input-pair finger's gate strapped to the other input in the layout script | LVS |
 
 ## Pins
 
@@ -99,10 +119,11 @@ the trimmed code to 85 C and 1.14 V.
 | trim0, trim1, trim2 | 1.2 V logic | static | gain trim code |
 
 A pixel swing beyond 250 mV drives the outputs out of their range, because the output stage has no clamp. A
-line at twice full scale takes outp and outn to the rails, about 0 V and 1.15 V at typical, and the next stage
+line at twice full scale takes outp and outn to the rails, about 0 V and 1.15 V at typical in the design review's run of the first landing, and the next stage
 must accept that level on its inputs. orst resets the outputs at the end of every line, so the next line is not
-disturbed: in the column bench the line after a 2x over-range line reads within 0.05 mV of the same level read
-before it (first_error_mv, schematic, `signoff run signoff/column.toml` of the first landing).
+disturbed: in the column bench the line after a 2x over-range line reads the same level as the line before it
+within 0.054 mV at tt and 0.079 mV at worst, at fast (first_error_mv of the column bench, OTA and CMFB
+extracted, `signoff run signoff/column.toml` of this landing).
 
 The sequencer (`rtl/sequencer.sv`) makes the phases from the 25 MHz clock. A line starts at the clock edge that
 samples `line_start`, and between lines the sequencer waits with orst high. Its `out_valid` output falls one clock
@@ -123,12 +144,14 @@ before orst rises and resets the outputs, so that a next stage samples while the
 |---|---|
 | spice/ | one hand-written subcircuit a block, and `column.sp`, the macro |
 | benches/ | ngspice decks of the benches |
+| layout/ | `ota.py`, the gdstk script that draws the OTA and CMFB from the kit's PCells into build/layout/, and `plot.py`, which draws doc/ota_layout.png from them |
 | rtl/ | the sequencer and its co-simulation wrapper |
-| python/column_readout/ | trim search, measurement and table code |
-| scripts/ | the gm/ID and switch-delay table sweeps, and the install script |
-| signoff/ | sign-off configuration, locked limits and the pending list |
-| tests/ | pytest tests, and their inputs in tests/cases/ |
-| doc/ | design review and design notes |
+| python/column_readout/ | trim search, measurement, record and table code |
+| scripts/ | the gm/ID and switch-delay table sweeps, the trim sweep and crossings records, and the install script |
+| sweeps/ | configurations of the records that run outside CI |
+| signoff/ | sign-off configurations, locked limits and the pending list |
+| tests/ | pytest tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | design review, design notes, the trim sweep and crossings records, and plots |
 
 ## Packages
 
