@@ -97,6 +97,9 @@ foreach code 0 7
   * against the sampling edges and band 2 at 0, 90, 0 and 90. Sums and differences of the four errors then
   * give each band's in-phase and quadrature parts, whose magnitude is the error at the band's worst phase.
   foreach run 1 2 3 4
+    * Start each run from the parsed circuit. Where the operating point takes ngspice's transient ramp, a run
+    * that starts from the last one's solution can land on another operating point.
+    reset
     let phase1 = 90*($run - 1)
     let phase2 = 90*(1 - $run + 2*floor($run/2))
     let sine_part = $ripple*cos(phase1*pi/180)

@@ -186,3 +186,10 @@ Cost of the ripple bench
    270 deg and band 2 at 0, 90, 0 and 90 deg. Band 1's parts come from differences of opposite phases, free of
    the reference; band 2's carry any even-order response to band 1, which can only make its figure worse. A run
    of one sample takes about 100 s.
+
+Reference run on another operating point
+   At the crossing of slow devices, -20 C and vddpix at 3.6 V, the 1.167 MHz figure read 24.9 dB, and halving the
+   ripple left its error unchanged. Its operating point takes ngspice's transient ramp there, and each ripple run
+   started from the run before it and landed on another operating point than the reference run. The bench now
+   resets the circuit before every run and starts the ripple from a source that is zero at the operating point;
+   the crossing then reads 48.4 dB at code 0.

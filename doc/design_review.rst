@@ -143,8 +143,9 @@ first landing", are entered here under the project's own ids.
        input reset gates are 1 um wide so that they hold the top plates against the OTA's ripple. The psrr bench
        runs whole sampling cycles with the pixel and the column sink, ripple through the supply's resistance at
        four phases, and both bands at once.
-     - psrr bench: psrr 55.7 dB (slow), psrr_mismatch 54.4 dB (tt, sample 3), and the project's row
-       psrr_offnull at 1.167 MHz 48.0 dB (slow), 50.6 dB (tt), 52.9 dB (fast).
+     - psrr bench (``signoff sim signoff/column.toml psrr``): psrr 56.4 dB (slow), psrr_mismatch 53.4 dB (tt,
+       sample 7), and the project's row psrr_offnull at 1.167 MHz 49.4 dB (slow), 51.0 dB (tt), 52.1 dB (fast).
+       The planted fault sink_cancel_cap_to_vss takes psrr_offnull to 41.6 dB at slow.
    * - L2 (T2)
      - Under mismatch at code 7 the two boost sides split, so a one-sided bench reads a latch where there is
        none.
@@ -158,11 +159,12 @@ first landing", are entered here under the project's own ids.
      - Erodes settling margin
      - Attempt 2 doubled the CMFB's transconductance from output common mode to sink current (see the design
        notes, "Common-mode excursion during the step").
-     - settle bench, the project's row settle_cm_excursion: 39.9 mV worst (slow, code 7); settling 309 ns
+     - settle bench, the project's row settle_cm_excursion: 39.8 mV worst (slow, code 7); settling 309 ns
        (slow).
    * - L4 (T4)
      - A 2x over-range line drives the outputs to the rails, with no clamp.
      - None for this macro; a next stage must accept the rails
      - None in the circuit. The README states the over-range output where the pins are described.
-     - column bench, first_error_mv: the line after the over-range line against the same level before it.
+     - column bench, first_error_mv, the line after the over-range line against the same level before it:
+       0.054 mV at tt, 0.079 mV at worst (fast).
 

@@ -25,7 +25,8 @@ capacitor.
 
 ## Results
 
-The figures below come from `signoff run signoff/column.toml` and `signoff run signoff/ota.toml` on this landing, at
+The figures below come from `signoff run signoff/column.toml` and `signoff run signoff/ota.toml` on this landing
+(the psrr rows from `signoff sim signoff/column.toml psrr`, after the bench's last change), at
 the corners of the specification: tt (1.20 V, 27 C), slow (ss, 1.14 V, -20 C, wcs passives) and fast (ff, 1.26 V,
 85 C, bcs passives). In every bench the OTA and CMFB are simulated from their extracted layouts (layout/ota.py,
 extracted by Magic with capacitance only) and every other block from its schematic with estimated wire loads. The
@@ -42,8 +43,8 @@ last column names the bench.
 | phase margin, differential, smallest over codes | at least 55 deg | 74.8 deg | slow | extracted OTA and CMFB | stability |
 | phase margin, common mode, smallest over codes | at least 55 deg | 74.5 deg | fast | extracted OTA and CMFB | stability |
 | settling to 0.1% of a 1 V step into 1 pF, slowest code | at most 1000 ns | 309 ns | slow | extracted OTA and CMFB | settle |
-| input-referred rejection of 1 MHz ripple on vdda, whole sampling cycles | at least 46 dB | 55.8 dB | slow | extracted OTA and CMFB | psrr |
-| the same over 16 mismatch samples | at least 46 dB | 53.7 dB | tt, sample 7 | extracted OTA and CMFB | psrr |
+| input-referred rejection of 1 MHz ripple on vdda, whole sampling cycles | at least 46 dB | 56.4 dB | slow | extracted OTA and CMFB | psrr |
+| the same over 16 mismatch samples | at least 46 dB | 53.4 dB | tt, sample 7 | extracted OTA and CMFB | psrr |
 | power, both supplies and the bias input | at most 160 uW | 69.3 uW | tt | extracted OTA and CMFB | column |
 | noise referred to the column line, a .noise estimate (stretch) | at most 600 uV | 285 uV | fast | extracted OTA and CMFB | noise |
 | output offset sigma, untrimmed, 16 samples (stretch) | at most 3 mV | 13.2 mV, unmet | tt | extracted OTA and CMFB | offset |
@@ -52,7 +53,7 @@ last column names the bench.
 | output common-mode excursion during the step (own) | at most 50 mV | 39.8 mV | slow | extracted OTA and CMFB | settle |
 | phase margin in the one-clock hold windows, code 7 (own) | at least 45 deg | 47.2 deg | tt | extracted OTA and CMFB | stability |
 | loop gain at code 7, geometric mean of both sides, 16 samples (own) | at most 0.9 | 0.779 | tt, sample 2 | extracted OTA and CMFB | loopgain |
-| rejection of ripple at 1.167 MHz, the CDS comb's peak (own) | at least 46 dB | 49.3 dB | slow | extracted OTA and CMFB | psrr |
+| rejection of ripple at 1.167 MHz, the CDS comb's peak (own) | at least 46 dB | 49.4 dB | slow | extracted OTA and CMFB | psrr |
 | OTA open-loop DC gain at code 7, OTA alone (own, ota.toml) | at least 50 dB | 54.8 dB | fast | extracted OTA and CMFB | core |
 | CMFB common-mode loop phase margin, CMFB alone (own, ota.toml) | at least 55 deg | 75.9 deg | fast | extracted OTA and CMFB | core |
 
