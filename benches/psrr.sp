@@ -97,8 +97,8 @@ foreach code 0 7
   * against the sampling edges and band 2 at 0, 90, 0 and 90. Sums and differences of the four errors then
   * give each band's in-phase and quadrature parts, whose magnitude is the error at the band's worst phase.
   foreach run 1 2 3 4
-    * Start each run from the parsed circuit. Where the operating point takes ngspice's transient ramp, a run
-    * that starts from the last one's solution can land on another operating point.
+    * Start each run from the parsed circuit, so that every run reaches its operating point by the same route.
+    * Without it, at slow, -20 C and vddpix 3.6 V, the runs started from states that differed by hundreds of uV.
     reset
     let phase1 = 90*($run - 1)
     let phase2 = 90*(1 - $run + 2*floor($run/2))

@@ -189,7 +189,8 @@ Cost of the ripple bench
 
 Reference run on another operating point
    At the crossing of slow devices, -20 C and vddpix at 3.6 V, the 1.167 MHz figure read 24.9 dB, and halving the
-   ripple left its error unchanged. Its operating point takes ngspice's transient ramp there, and each ripple run
-   started from the run before it and landed on another operating point than the reference run. The bench now
-   resets the circuit before every run and starts the ripple from a source that is zero at the operating point;
-   the crossing then reads 48.4 dB at code 0.
+   ripple left its error unchanged, so the runs did not start alike. There every operating point comes from
+   ngspice's transient ramp of the sources, which does not apply the deck's .ic values: the photodiode started
+   near 0.06 V against the 2.5 V that .ic sets. The bench now resets the circuit before every run and starts the
+   ripple from a source that is zero at the operating point, so the runs start alike; the crossing then reads
+   48.4 dB at code 0. The start still differs from the one that the deck intends at that crossing.

@@ -1,5 +1,6 @@
 import pytest
 
+from conftest import CASES
 from column_readout.crossings import bench_summary, document, judge
 from column_readout.records import Run, printed_figures
 from column_readout.verdicts import Row
@@ -11,6 +12,8 @@ ROWS = [
     Row("dc_gain_hot_low_supply", "trim.dcgain_db", min=50, unit="dB", at=(("temp", 85), ("vdd", 1.14))),
     Row("psrr_mismatch", "psrr.min_db", min=46, unit="dB", samples=16),
 ]
+PSRR_ROWS = [Row("psrr", "psrr.min_db", min=46, unit="dB"), Row("psrr_offnull", "psrr.offnull_min_db", min=46, unit="dB")]
+PSRR_LOG = (CASES / "psrr_fast_hot_low_supply.log").read_text()
 HOT = {"name": "fast_hot_low_supply", "process": "ff", "vdd": 1.14, "temp": 85, "params": {"vddpix": 3.0}}
 COLD = {"name": "slow_cold_high_pixel", "process": "ss", "vdd": 1.14, "temp": -20, "params": {"vddpix": 3.6}}
 
@@ -92,5 +95,63 @@ def test_a_figure_printed_twice_with_the_same_value_shows_once():
 
 def test_document_says_which_cells_come_from_layouts():
     from column_readout.rst_tables import netlist_sentence
-    assert netlist_sentence([], ["cds"]) == "Every figure comes from the schematics with estimated wire loads."
-    assert netlist_sentence(["ota", "cmfb"], ["cds", "bias"]).startswith("The cells ota and cmfb are simulated from their extracted layouts")
+    assert netlist_sentence([], ["cds"]) == ("Every cell is simulated from its schematic, with estimated wire loads; "
+                                             "no figure comes from a layout.")
+    assert netlist_sentence(["ota", "cmfb"], ["cds", "bias"]) == (
+        "The cells ota and cmfb are simulated from their layouts, drawn by layout/ota.py and extracted by Magic with "
+        "capacitance only, and the other cells of the library, cds and bias, from their schematics with estimated wire "
+        "loads.")
+
+
+def test_document_names_what_was_not_run_and_the_run_that_made_it():
+    runs = {("settle", "slow_cold_high_pixel"): settle("t_settle_max_ns = 297", "cm_excursion_mv = 30")}
+    rows = [*ROWS, Row("psrr", "psrr.min_db", min=46, unit="dB")]
+    text = document(runs, rows, [COLD, HOT], "sweeps/crossings.toml", 41.6, (["ota", "cmfb"], ["cds"]),
+                    {"command": "make crossings", "commit": "c79c088"}, ["column", "trim", "extra"])
+    words = " ".join(text.split())
+    assert "Every figure here comes from one run, ``make crossings``, on commit c79c088. The run took 42 CPU minutes." in words
+    assert "The cells ota and cmfb are simulated from their layouts" in words
+    section = " ".join(text[text.index("What was not run"):text.index("Summary")].split())
+    assert "column the whole column over four lines, not a block's bench" in section
+    assert "trim left out of this run by --benches" in section
+    assert "extra not one of the block benches of this record" in section
+    assert "psrr row psrr_mismatch" not in section
+
+
+def test_rows_of_mismatch_samples_are_named_as_left_out():
+    runs = {("psrr", "slow_cold_high_pixel"): Run("psrr", "slow_cold_high_pixel", printed_figures("min_db = 50.2\n"))}
+    text = document(runs, ROWS, [COLD], "sweeps/crossings.toml")
+    section = " ".join(text[text.index("What was not run"):text.index("Summary")].split())
+    assert "psrr row psrr_mismatch holds 16 mismatch samples; a crossing is a single run" in section
+    assert "The run that made this record is not known. You can run it again with ``make crossings``." in " ".join(text.split())
+
+
+def test_rows_of_the_projects_own_are_marked():
+    runs = {("settle", "slow_cold_high_pixel"): settle("t_settle_max_ns = 297", "cm_excursion_mv = 54.9")}
+    text = document(runs, ROWS, [COLD], "sweeps/crossings.toml", own_rows=["settle_cm_excursion"])
+    assert "- settle at slow_cold_high_pixel: settle_cm_excursion (own) 54.9 missed, limit at most 50 mV" in text
+    assert "settle  settling                   at most 1000 ns" in text
+
+
+def psrr(text):
+    return Run("psrr", "fast_hot_low_supply", printed_figures(text))
+
+
+def test_psrr_over_whole_cycles_is_judged_on_both_rows():
+    verdicts = judge(psrr(PSRR_LOG), PSRR_ROWS, HOT)
+    assert [(verdict.status, verdict.worst) for verdict in verdicts] == [("met", 57.4081), ("met", 53.8713)]
+    assert psrr(PSRR_LOG).figures["psrr_code7_db"] == [57.6069]
+
+
+def test_psrr_with_a_swapped_sign_or_halved_misses():
+    swapped = judge(psrr(PSRR_LOG.replace("min_db = 57.4081", "min_db = -57.4081")), PSRR_ROWS, HOT)
+    halved = judge(psrr(PSRR_LOG.replace("offnull_min_db = 53.8713", "offnull_min_db = 26.9357")), PSRR_ROWS, HOT)
+    assert [verdict.status for verdict in swapped] == ["missed", "met"]
+    assert [verdict.status for verdict in halved] == ["met", "missed"]
+
+
+def test_garbled_or_missing_psrr_figure():
+    garbled = judge(psrr(PSRR_LOG.replace("offnull_min_db = 53.8713", "offnull_min_db = 53.87.13")), PSRR_ROWS, HOT)
+    missing = judge(psrr(PSRR_LOG.replace("offnull_min_db = 53.8713\n", "")), PSRR_ROWS, HOT)
+    assert [verdict.cell for verdict in garbled] == ["57.41 met", "no number"]
+    assert [verdict.cell for verdict in missing] == ["57.41 met", "not printed"]

@@ -1,10 +1,15 @@
 import math
+import re
 import shutil
+import subprocess
+import sys
 
 import pytest
 
 from conftest import CASES
-from column_readout.records import RecordError, Run, differences, drawn_cells, printed_figures, read_summary, signoff_sim, succeeded
+from column_readout.records import (RecordError, Run, cpu_minutes, differences, drawn_cells, finish_record, made_by, operating_points,
+                                    printed_figures, read_summary, run_timed, signoff_sim, succeeded)
+from column_readout.rst_tables import fallback_lines
 
 CONFIG = """
 [library]
@@ -142,3 +147,81 @@ def test_drawn_cells_from_layout_entries(tmp_path):
     assert drawn_cells(config) == (["ota"], ["cds"])
     config.write_text(CONFIG)
     assert drawn_cells(config) == ([], ["cds", "ota"])
+
+
+def test_cpu_time_of_the_runs_in_minutes(tmp_path):
+    for name, seconds in (("a", "90.00\n"), ("b", "30.00\n")):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "cpu_seconds").write_text(seconds)
+    (tmp_path / "never_run").mkdir()
+    assert cpu_minutes([tmp_path / "a", tmp_path / "b", tmp_path / "never_run"]) == pytest.approx(2.0)
+
+
+def test_cpu_time_of_a_run_without_its_record_is_unknown(tmp_path):
+    (tmp_path / "a").mkdir()
+    (tmp_path / "a" / "signoff.log").write_text("signoff sim x.toml trim\n")
+    assert cpu_minutes([tmp_path / "a"]) is None
+
+
+def test_garbled_cpu_time_fails(tmp_path):
+    (tmp_path / "cpu_seconds").write_text("9.0.1\n")
+    with pytest.raises(RecordError, match="cpu_seconds holds no number of seconds"):
+        cpu_minutes([tmp_path])
+
+
+def test_timed_run_counts_the_processes_that_the_command_waits_for():
+    burn = "import time; sum(range(3 * 10**6)); print(f'{time.process_time():.3f}')"
+    text, seconds = run_timed(["sh", "-c", f"{sys.executable} -c \"{burn}\"; echo done >&2"], ".")
+    grandchild = float(text.split()[0])
+    assert text.split()[1] == "done"
+    assert grandchild <= seconds + 0.01 and seconds < grandchild + 0.5
+
+
+def test_record_names_its_command_and_commit(tmp_path):
+    written = made_by(tmp_path, "make trim-sweep")
+    assert written["command"] == "make trim-sweep" and re.fullmatch(r"[0-9a-f]{7,}(-dirty)?", written["commit"])
+    assert made_by(tmp_path) == written
+    assert made_by(tmp_path / "none") is None
+
+
+def test_record_names_uncommitted_files_and_those_that_changed_during_the_run(tmp_path):
+    root, out = tmp_path / "project", tmp_path / "out"
+    (root / "spice").mkdir(parents=True)
+    for name in ("bias", "ota"):
+        (root / "spice" / f"{name}.sp").write_text(f"* {name}\n")
+    (root / "README.md").write_text("notes\n")
+    git = ["git", "-c", "user.name=test", "-c", "user.email=test@example.invalid"]
+    for command in (["init", "-q"], ["add", "."], ["commit", "-q", "-m", "circuits"]):
+        subprocess.run([*git, *command], cwd=root, check=True)
+    (root / "spice" / "bias.sp").write_text("* bias, longer start-up device\n")
+    (root / "spice" / "cds.sp").write_text("* cds\n")
+    (root / "README.md").write_text("other notes\n")
+    made = made_by(out, "make crossings", root)
+    assert made["commit"].endswith("-dirty") and made["uncommitted"] == ["spice/bias.sp", "spice/cds.sp"]
+    assert sorted(made["state"]) == ["spice/bias.sp", "spice/cds.sp", "spice/ota.sp"]
+    (root / "spice" / "ota.sp").write_text("* ota, changed under way\n")
+    assert finish_record(out, root)["changed_during_run"] == ["spice/ota.sp"]
+    assert made_by(out)["changed_during_run"] == ["spice/ota.sp"]
+
+
+def test_operating_points_from_the_transient_fallback_are_counted(tmp_path):
+    analysis = "Doing analysis at TEMP = -20.000000 and TNOM = 27.000000\n"
+    fallback = "Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\n"
+    (tmp_path / "run.log").write_text(fallback + analysis + analysis + fallback + analysis)
+    (tmp_path / "open_loop.log").write_text(analysis)
+    (tmp_path / "run.sp").write_text(fallback)
+    assert operating_points(tmp_path) == {"analyses": 4, "fallbacks": 2}
+
+
+def test_runs_read_again_carry_their_counts():
+    runs = signoff_sim("sweeps/trim_sweep.toml", ["trim_hold"], "tt", CASES / "signoff_hold_ok", simulate=False)
+    assert [(run.analyses, run.fallbacks) for run in runs] == [(0, 0), (0, 0)]
+
+
+def test_fallback_list_names_each_run_that_fell_back():
+    runs = [("psrr at slow_cold_high_pixel", Run("psrr", "x", analyses=10, fallbacks=6)),
+            ("psrr at fast_hot_low_supply", Run("psrr", "y", analyses=10)), ("settle at tt", None)]
+    lines = fallback_lines(runs)
+    assert lines[-1] == "- psrr at slow_cold_high_pixel: 6 of 10 analyses" and lines[-2] == ""
+    assert sum(line.startswith("- ") for line in lines) == 1
+    assert fallback_lines(runs[1:]) == ["Every analysis found its operating point without ngspice's transient fallback."]

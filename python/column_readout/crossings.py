@@ -4,9 +4,16 @@ import dataclasses
 import math
 import textwrap
 
-from .rst_tables import netlist_sentence, number, simple_table, span
+from .rst_tables import fallback_lines, netlist_sentence, number, run_sentence, simple_table, span, words
 
 BENCHES = ("colside", "cds", "loopgain", "stability", "psrr", "settle", "trim")
+NOT_RUN = {
+    "column": "the whole column over four lines, not a block's bench",
+    "noise": "the whole column's noise, not a block's bench",
+    "offset": "mismatch samples at typical, which a crossing does not hold",
+    "sequencer_cosim": "the sequencer's logic in co-simulation, not an analog block's bench",
+    "loopgain_probes": "a check of the loopgain bench against device probes, on the schematic only",
+}
 WIDTH = 115
 
 
@@ -66,8 +73,26 @@ def paragraph(text):
     return textwrap.wrap(text, WIDTH) + [""]
 
 
-def document(runs, rows, corners, config, cpu_minutes=None, netlists=((), ())):
-    """Return the text of doc/crossings.rst from {(bench, corner name): Run}."""
+def not_judged(row):
+    """Why a row of a bench run here is judged at no crossing, or None when it is judged at some."""
+    if row.samples:
+        return f"{row.samples} mismatch samples"
+    if row.corners:
+        return f"the corner {words(row.corners)} alone"
+    return None
+
+
+def document(runs, rows, corners, config, cpu_minutes=None, netlists=((), ()), made=None, other_benches=(), own_rows=(),
+             from_logs=False):
+    """Return the text of doc/crossings.rst from {(bench, corner name): Run}.
+
+    other_benches names the benches of the configuration that were not run, and own_rows the rows that are the
+    project's own rather than the specification's.
+    """
+
+    def label(row):
+        return row.name + " (own)" * (row.name in own_rows) + " (stretch)" * row.stretch
+
     names = [corner["name"] for corner in corners]
     benches = [bench for bench in BENCHES if any(key[0] == bench for key in runs)]
     verdicts = {key: judge(run, rows, next(corner for corner in corners if corner["name"] == key[1]))
@@ -89,14 +114,23 @@ def document(runs, rows, corners, config, cpu_minutes=None, netlists=((), ())):
         *paragraph(
             "Each figure that has a row, in the specification or of the project's own, is held to it at every "
             "crossing, value by value where a bench prints it several times. A row that names its own supply and "
-            "temperature is judged only at a crossing with exactly those conditions. Rows of mismatch samples and "
-            "rows of the typical corner alone are not run here."),
+            "temperature is judged only at a crossing with exactly those conditions. The tables mark the project's "
+            "own rows (own) and the rows that gate nothing (stretch); the others are the specification's."),
+        *paragraph(run_sentence(made, cpu_minutes, "make crossings", from_logs)),
     ]
-    if cpu_minutes is not None:
-        lines += paragraph(f"You can run the crossings again with ``make crossings``. The run recorded here took "
-                           f"{cpu_minutes:.0f} CPU minutes.")
+
+    # Benches and rows left out
+    lines += ["What was not run", "----------------", ""]
+    left_out = [[bench, NOT_RUN.get(bench) or ("left out of this run by --benches" if bench in BENCHES
+                                               else "not one of the block benches of this record")]
+                for bench in other_benches]
+    left_out += [[f"{row.bench} row {row.name}", f"holds {reason}; a crossing is a single run"]
+                 for row in rows if row.bench in benches and (reason := not_judged(row))]
+    if left_out:
+        lines += paragraph("These benches of the configuration, and these rows of the benches run here, are left out.")
+        lines += [*simple_table(["bench or row", "reason"], left_out), ""]
     else:
-        lines += paragraph("You can run the crossings again with ``make crossings``.")
+        lines += ["Every bench of the configuration ran, and every row of its benches is judged.", ""]
 
     # Summary, bench by crossing
     lines += ["Summary", "-------", ""]
@@ -113,7 +147,7 @@ def document(runs, rows, corners, config, cpu_minutes=None, netlists=((), ())):
             for name in names:
                 found = [verdict for verdict in verdicts.get((bench, name), []) if verdict.row == row]
                 cells.append(found[0].cell if found else "not run")
-            row_lines.append([bench, row.name + " (stretch)" * row.stretch, row.limits, *cells])
+            row_lines.append([bench, label(row), row.limits, *cells])
     lines += simple_table(["bench", "row", "limit", *names], row_lines) if row_lines else ["No bench run here has a row."]
 
     # Every figure of each bench
@@ -141,7 +175,10 @@ def document(runs, rows, corners, config, cpu_minutes=None, netlists=((), ())):
                 listed.append(f"- {bench} at {name}: failed, {run.error}")
             for verdict in verdicts.get((bench, name), []):
                 if verdict.status in ("missed", "not printed", "no number"):
-                    listed.append(f"- {bench} at {name}: {verdict.row.name} {verdict.cell}, limit {verdict.row.limits}"
-                                  + " (stretch)" * verdict.row.stretch)
+                    listed.append(f"- {bench} at {name}: {label(verdict.row)} {verdict.cell}, limit {verdict.row.limits}")
     lines += listed or ["Every bench ran at every crossing and holds every row that applies there."]
+
+    # Operating points from the fallback
+    lines += ["", "Operating points", "----------------", ""]
+    lines += fallback_lines([(f"{bench} at {name}", runs.get((bench, name))) for bench in benches for name in names])
     return "\n".join(lines) + "\n"

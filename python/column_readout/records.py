@@ -1,9 +1,13 @@
 """Recorded runs of signoff sim"""
 
 import dataclasses
+import hashlib
+import json
 import math
+import os
 import re
 import subprocess
+import tempfile
 import tomllib
 from pathlib import Path
 
@@ -14,6 +18,12 @@ FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
 FAILED_MEASURE = re.compile(r"(?i)\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)")
 SUMMARY_FIGURE = re.compile(r"\w+=\S+")
 CHECKED_KEYS = ("library", "cell", "spice")
+CPU_FILE = "cpu_seconds"
+CIRCUIT_FOLDERS = ("spice", "benches", "layout", "python/column_readout", "sweeps")
+CIRCUIT_FILES = ("spice/*.sp", "benches/*.sp", "layout/*.py", "build/layout/*.gds", "sweeps/*.toml",
+                 *(f"python/column_readout/{name}.py" for name in ("trim", "trim_hold", "search", "results")))
+ANALYSIS = "Doing analysis at TEMP"
+FALLBACK = "Note: Transient op started"
 
 
 class RecordError(ValueError):
@@ -29,6 +39,8 @@ class Run:
     figures: dict = dataclasses.field(default_factory=dict)
     error: str = ""
     log: str = ""
+    analyses: int = 0
+    fallbacks: int = 0
 
     @property
     def corner(self):
@@ -106,7 +118,14 @@ def outcome(bench, point, summary, spec_folder):
     named = {part.split("=")[0] for part in SUMMARY_FIGURE.findall(re.sub(r" and \d+ more$", "", summary))}
     if missing := sorted(named - set(figures)):
         return Run(bench, point, error=f"{logs[0]} lacks {', '.join(missing)}, which signoff read", log=str(logs[0]))
-    return Run(bench, point, figures, log=str(logs[0]))
+    return Run(bench, point, figures, log=str(logs[0]), **operating_points(folder))
+
+
+def operating_points(folder):
+    """Count the analyses in a run's ngspice logs, and those whose operating point came from the transient fallback."""
+    texts = [path.read_text(errors="replace") for path in sorted(Path(folder).glob("*.log"))]
+    return {"analyses": sum(text.count(ANALYSIS) for text in texts),
+            "fallbacks": sum(text.count(FALLBACK) for text in texts)}
 
 
 def signoff_sim(config, benches, corner, out, at=(), root=ROOT, simulate=True):
@@ -114,16 +133,17 @@ def signoff_sim(config, benches, corner, out, at=(), root=ROOT, simulate=True):
 
     at holds the --at arguments, such as ["vdd=1.14,1.26", "temp=-20,85"]. When signoff fails before any bench
     runs, every bench gets one failed Run that carries signoff's last line. With simulate false, the runs are read
-    again from an earlier call's folder.
+    again from an earlier call's folder. The CPU time of signoff and every process it waited for goes to the file
+    cpu_seconds in out.
     """
     command = ["signoff", "sim", str(config), *benches, "-j", "1", "--corner", corner, "--out", str(out)]
     command += [word for condition in at for word in ("--at", condition)]
     record = Path(out) / "signoff.log"
     if simulate:
-        done = subprocess.run(command, cwd=root, capture_output=True, text=True)
-        text = done.stdout + done.stderr
+        text, seconds = run_timed(command, root)
         Path(out).mkdir(parents=True, exist_ok=True)
         record.write_text(" ".join(command) + "\n" + text)
+        (Path(out) / CPU_FILE).write_text(f"{seconds:.2f}\n")
     elif record.is_file():
         text = record.read_text().partition("\n")[2]
     else:
@@ -133,6 +153,83 @@ def signoff_sim(config, benches, corner, out, at=(), root=ROOT, simulate=True):
         last = next((line for line in reversed(text.splitlines()) if line.strip()), "no output")
         return [Run(bench, corner, error=f"signoff sim: {last.strip()}") for bench in benches]
     return [outcome(bench, point, summary, Path(out) / "spec") for bench, point, summary in lines]
+
+
+def run_timed(command, root):
+    """Run a command and return its stdout and stderr, and the CPU seconds of it and of the processes it reaped.
+
+    Wait with wait4 for this one process, because the runs share the script's process in threads, which makes
+    the difference of getrusage(RUSAGE_CHILDREN) before and after a run count the other runs too.
+    """
+    with tempfile.TemporaryFile("w+") as stdout, tempfile.TemporaryFile("w+") as stderr:
+        process = subprocess.Popen(command, cwd=root, stdout=stdout, stderr=stderr, text=True)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        stdout.seek(0)
+        stderr.seek(0)
+        return stdout.read() + stderr.read(), usage.ru_utime + usage.ru_stime
+
+
+def cpu_minutes(folders):
+    """Sum the CPU time that signoff_sim recorded in some folders, in minutes.
+
+    A folder where signoff never ran counts nothing; one with a run but no record of its time makes the sum unknown,
+    and None is returned.
+    """
+    seconds = 0.0
+    for folder in map(Path, folders):
+        path = folder / CPU_FILE
+        if not path.is_file():
+            if (folder / "signoff.log").is_file():
+                return None
+            continue
+        try:
+            seconds += float(path.read_text())
+        except ValueError:
+            raise RecordError(f"{path} holds no number of seconds") from None
+    return seconds / 60
+
+
+def circuit_state(root=ROOT):
+    """Return {path: short hash} of every file that goes into the decks: netlists, benches, layouts and trim code."""
+    return {str(path.relative_to(root)): hashlib.sha256(path.read_bytes()).hexdigest()[:12]
+            for pattern in CIRCUIT_FILES for path in sorted(Path(root).glob(pattern))}
+
+
+def made_by(out, command=None, root=ROOT):
+    """Return what made the run in out: write it there for a new run, read it for an old one (None if absent).
+
+    The record holds the command, the commit, the files of circuit_state with changes not yet committed, and their
+    hashes, which finish_record compares once the run is over.
+    """
+    path = Path(out) / "made_by.json"
+    if command is None:
+        return json.loads(path.read_text()) if path.is_file() else None
+    described = git(["describe", "--always", "--dirty"], root).strip()
+    status = git(["status", "--porcelain", "--untracked-files=all", "--", *CIRCUIT_FOLDERS], root)
+    changed = [line[3:] for line in status.splitlines()]
+    state = circuit_state(root)
+    made = {"command": command, "commit": described or "unknown",
+            "uncommitted": sorted(name for name in changed if name in state), "state": state}
+    Path(out).mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(made, indent=1) + "\n")
+    return made
+
+
+def finish_record(out, root=ROOT):
+    """Name the files of circuit_state that changed while the run in out was under way, and keep them in its record."""
+    path = Path(out) / "made_by.json"
+    made = json.loads(path.read_text())
+    now = circuit_state(root)
+    made["changed_during_run"] = sorted(name for name in {*made["state"], *now}
+                                        if made["state"].get(name) != now.get(name))
+    path.write_text(json.dumps(made, indent=1) + "\n")
+    return made
+
+
+def git(arguments, root):
+    done = subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True)
+    return done.stdout.rstrip("\n") if done.returncode == 0 else ""
 
 
 def differences(config, reference, benches):

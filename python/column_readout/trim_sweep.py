@@ -1,10 +1,11 @@
 """Trim sweep over the process corners"""
 
 import dataclasses
+import math
 import textwrap
 
 from .records import RecordError, Run, last_value
-from .rst_tables import netlist_sentence, number, simple_table
+from .rst_tables import fallback_lines, netlist_sentence, number, run_sentence, simple_table
 from .search import CODES
 from .verdicts import row_named
 
@@ -12,6 +13,7 @@ SUPPLIES = (1.14, 1.26)
 TEMPERATURES = (-20.0, 85.0)
 ROW_NAMES = ("gain_error", "dc_gain", "loop_gain")
 WIDTH = 115
+SOURCE = "the loopgain bench"
 
 
 def paragraph(text):
@@ -23,26 +25,31 @@ def fixed(value, places):
 
 
 def loop_gains(figures):
-    """Return {code: (sides, loop)} from the figures of the loopgain bench.
+    """Return ({code: (side_a, side_b, loop)}, k_max) from the figures of the loopgain bench.
 
-    The bench prints k_a_codeN and k_b_codeN, gm23/gm3 and gm24/gm4, and k_loop_codeN, their geometric mean. A bench
-    that prints one side as k_codeN gives that side and no loop figure.
+    The bench prints, for each code, k_a_codeN and k_b_codeN, which are gm23/gm3 and gm24/gm4, and k_loop_codeN,
+    their geometric mean, and then k_max, the largest side over the codes. Each loop gain must be the mean of its
+    sides, and k_max their largest, or the log is not read.
     """
+    if "k_code0" in figures and "k_a_code0" not in figures:
+        raise RecordError(f"{SOURCE} printed k_code0, the one side of its earlier version; run it again")
     gains = {}
     for code in CODES:
         names = [f"k_a_code{code}", f"k_b_code{code}", f"k_loop_code{code}"]
-        present = [name for name in names if name in figures]
-        if present and len(present) < len(names):
-            missing = sorted(set(names) - set(present))
-            raise RecordError(f"the loopgain bench printed {', '.join(present)} but not {', '.join(missing)}")
-        if present:
-            side_a, side_b, loop = (last_value(figures, name, "the loopgain bench") for name in names)
-            gains[code] = ([side_a, side_b], loop)
-        elif f"k_code{code}" in figures:
-            gains[code] = ([last_value(figures, f"k_code{code}", "the loopgain bench")], None)
-        else:
-            raise RecordError(f"the loopgain bench printed no loop gain for code {code}")
-    return gains
+        if missing := [name for name in names if name not in figures]:
+            raise RecordError(f"{SOURCE} printed no {', '.join(missing)}")
+        side_a, side_b, loop = (last_value(figures, name, SOURCE) for name in names)
+        if side_a <= 0 or side_b <= 0:
+            raise RecordError(f"{SOURCE} printed a side at code {code} that is not positive: {side_a:g}, {side_b:g}")
+        if not math.isclose(loop, math.sqrt(side_a * side_b), rel_tol=1e-4):
+            raise RecordError(f"{SOURCE} printed k_loop_code{code} = {loop:g}, which is not the geometric mean of "
+                              f"{side_a:g} and {side_b:g}")
+        gains[code] = (side_a, side_b, loop)
+    k_max = last_value(figures, "k_max", SOURCE)
+    largest = max(max(side_a, side_b) for side_a, side_b, _ in gains.values())
+    if not math.isclose(k_max, largest, rel_tol=1e-4):
+        raise RecordError(f"{SOURCE} printed k_max = {k_max:g}, but its largest side over the codes is {largest:g}")
+    return gains, k_max
 
 
 @dataclasses.dataclass
@@ -59,6 +66,7 @@ class Point:
     error_pct: float = None
     dcgain_db: float = None
     loops: dict = None
+    k_max: float = None
     misses: list = dataclasses.field(default_factory=list)
     failures: list = dataclasses.field(default_factory=list)
 
@@ -68,12 +76,8 @@ class Point:
 
     @property
     def largest_loop(self):
-        """The largest loop gain over the codes: the geometric mean where printed, else the one side."""
-        return max(loop if loop is not None else max(sides) for sides, loop in self.loops.values())
-
-    @property
-    def largest_side(self):
-        return max(max(sides) for sides, _ in self.loops.values())
+        """The largest geometric mean over the codes."""
+        return max(loop for _, _, loop in self.loops.values())
 
 
 def assess(point, rows):
@@ -102,7 +106,7 @@ def assess(point, rows):
         point.failures.append(f"loopgain: {point.loop_run.error if point.loop_run else 'not run'}")
     else:
         try:
-            point.loops = loop_gains(point.loop_run.figures)
+            point.loops, point.k_max = loop_gains(point.loop_run.figures)
         except RecordError as error:
             point.failures.append(str(error))
 
@@ -110,33 +114,50 @@ def assess(point, rows):
     for row, value, label in ((gain_error, point.error_pct, "gain error"), (dc_gain, point.dcgain_db, "DC gain")):
         if value is not None and row.margin(value) < 0:
             point.misses.append(f"{label} {number(value, 4)} {row.unit}, limit {row.limits}")
-    for code, (sides, loop) in (point.loops or {}).items():
-        for name, value in [*zip(("gm23/gm3", "gm24/gm4"), sides), ("loop", loop)]:
-            if value is not None and loop_gain.margin(value) < 0:
+    for code, gains in (point.loops or {}).items():
+        for name, value in zip(("gm23/gm3", "gm24/gm4", "loop gain"), gains):
+            if loop_gain.margin(value) < 0:
                 point.misses.append(f"{name} {number(value, 4)} at code {code}, limit {loop_gain.limits}")
     return point
 
 
-def worst_figures(points, rows):
-    """Return [(row, value, where)] for the gain error, the DC gain and the largest loop gain over every point."""
+def worst_figures(points, rows, digits=4):
+    """Return [(row, value, where)] for the gain error, the DC gain and k_max over every point.
+
+    Where other points show the same value to the digits printed, where says how many.
+    """
     found = []
     pick = {
         "gain_error": lambda point: point.error_pct,
         "dc_gain": lambda point: point.dcgain_db,
-        "loop_gain": lambda point: max(point.largest_side, point.largest_loop) if point.loops else None,
+        "loop_gain": lambda point: point.k_max,
     }
     for name in ROW_NAMES:
         row = row_named(rows, name)
         places = [(pick[name](point), point.where) for point in points if pick[name](point) is not None]
-        found.append((row, *row.worst_place(places)) if places else (row, None, "no point gave this figure"))
+        if not places:
+            found.append((row, None, "no point gave this figure"))
+            continue
+        value, where = row.worst_place(places)
+        ties = sum(number(other, digits) == number(value, digits) for other, _ in places)
+        if ties == len(places) > 1:
+            where = f"all {ties} points alike"
+        elif ties > 1:
+            where += f", and {ties - 1} more"
+        found.append((row, value, where))
     return found
 
 
-def document(points, searches, rows, config, cpu_minutes, netlists=((), ())):
+def same_loop_gains(points):
+    """The loop gains shown at three places when every point gave the same ones, else None."""
+    shown = {tuple(fixed(loop, 3) for _, _, loop in point.loops.values()) for point in points if point.loops}
+    return next(iter(shown)) if len(shown) == 1 and all(point.loops for point in points) else None
+
+
+def document(points, searches, rows, config, cpu_minutes, netlists=((), ()), made=None, from_logs=False):
     """Return the text of doc/trim_sweep.rst."""
     gain_error, dc_gain, loop_gain = (row_named(rows, name) for name in ROW_NAMES)
     corners = list(dict.fromkeys(point.corner for point in points))
-    two_sided = any(point.loops and point.loops[0][1] is not None for point in points)
     lines = [
         f".. Generated by scripts/trim_sweep.py from {config}; do not edit.",
         "",
@@ -152,18 +173,19 @@ def document(points, searches, rows, config, cpu_minutes, netlists=((), ())):
             "at each of these points, because the search can choose any code. " + netlist_sentence(*netlists)),
         *paragraph(
             f"A point misses when its gain error from 4.00 lies outside {gain_error.limits}, its DC gain is not "
-            f"{dc_gain.limits}, or a loop gain at any code is not {loop_gain.limits}. These are the specification's "
-            "limits."),
-        *paragraph("You can run the sweep again with ``make trim-sweep``."
-                   + (f" The run recorded here took {cpu_minutes:.0f} CPU minutes." if cpu_minutes is not None else "")),
+            f"{dc_gain.limits}, or a loop gain at any code, either side or their mean, is not {loop_gain.limits}. "
+            f"These are the limits of the specification's rows {', '.join(ROW_NAMES[:-1])} and {ROW_NAMES[-1]}. A "
+            "point fails when one of its runs gave no figures; it stays in the tables, marked failed, with its cause "
+            "under Misses and failures."),
+        *paragraph(run_sentence(made, cpu_minutes, "make trim-sweep", from_logs)),
         "Worst figures",
         "-------------",
         "",
-        *simple_table(["figure", "limit", "worst", "where"],
-                      [[label, row.limits, number(value, 4) if value is not None else "none", where]
+        *simple_table(["figure", "row", "limit", "worst", "where"],
+                      [[label, row.name, row.limits, number(value, 4) if value is not None else "none", where]
                        for (row, value, where), label in zip(worst_figures(points, rows),
                                                              ["gain error after trim (%)", "DC gain at the chosen code (dB)",
-                                                              "loop gain, largest side or mean over codes"])]),
+                                                              "loop gain k_max, largest side over the codes"])]),
         "",
         "Codes chosen at the trim point",
         "------------------------------",
@@ -190,42 +212,52 @@ def document(points, searches, rows, config, cpu_minutes, netlists=((), ())):
         "Chosen code at the supply and temperature extremes",
         "--------------------------------------------------",
         "",
-        *paragraph("The first row of each corner is the trim point itself."),
+        *paragraph("The first row of each corner is the trim point itself. The column k_max is the largest side of "
+                   "the boost loop over all eight codes."),
     ]
     point_rows = []
     for point in points:
         result = "failed" if point.failures else "missed" if point.misses else "met"
         point_rows.append([
             point.corner, str(point.code) if point.code is not None else "none", f"{point.vdd:.2f}", f"{point.temp:g}",
-            fixed(point.gain, 4), fixed(point.error_pct, 3), fixed(point.dcgain_db, 2),
-            fixed(point.largest_loop if point.loops else None, 3),
-            result,
+            fixed(point.gain, 4), fixed(point.error_pct, 3), fixed(point.dcgain_db, 2), fixed(point.k_max, 3), result,
         ])
-    lines += simple_table(["corner", "code", "vdda (V)", "temp (C)", "gain", "gain error (%)", "DC gain (dB)",
-                           "loop gain, largest", "result"], point_rows)
+    lines += simple_table(["corner", "code", "vdda (V)", "temp (C)", "gain", "gain error (%)", "DC gain (dB)", "k_max",
+                           "result"], point_rows)
 
     # Loop gain at every code
-    measure = "the geometric mean of gm23/gm3 and gm24/gm4" if two_sided else "gm23/gm3, one side, as the loopgain bench printed it"
     lines += [
         "",
         "Loop gain at every code",
         "-----------------------",
         "",
-        *paragraph(f"Each cell is {measure}. The last column is the largest single side over the codes."),
+        *paragraph("Each cell is the loop gain of the boost pair at one code, the geometric mean of gm23/gm3 and "
+                   "gm24/gm4. The last column is k_max, the largest single side over the codes."),
     ]
+    if same := same_loop_gains(points):
+        lines += paragraph(
+            f"Every point gives the same loop gains to three places, {same[0]} at code 0 to {same[-1]} at code 7. "
+            "The bench holds the boost fingers and the mirror fingers at the same bias, so without mismatch the ratio "
+            "is their finger count, and process, supply and temperature do not move it. This record runs no "
+            "mismatch samples.")
     loop_rows = []
     for point in points:
         if not point.loops:
             loop_rows.append([point.corner, f"{point.vdd:.2f}", f"{point.temp:g}", *["failed"] * len(CODES), "failed"])
             continue
-        cells = [fixed(loop if loop is not None else sides[0], 3) for sides, loop in point.loops.values()]
-        loop_rows.append([point.corner, f"{point.vdd:.2f}", f"{point.temp:g}", *cells, fixed(point.largest_side, 3)])
-    lines += simple_table(["corner", "vdda (V)", "temp (C)", *(f"code {code}" for code in CODES), "largest side"], loop_rows)
+        cells = [fixed(loop, 3) for _, _, loop in point.loops.values()]
+        loop_rows.append([point.corner, f"{point.vdd:.2f}", f"{point.temp:g}", *cells, fixed(point.k_max, 3)])
+    lines += simple_table(["corner", "vdda (V)", "temp (C)", *(f"code {code}" for code in CODES), "k_max"], loop_rows)
 
     # Misses and failures
     lines += ["", "Misses and failures", "-------------------", ""]
     listed = [f"- {point.where}, code {point.code if point.code is not None else 'none'}: failed, {failure}"
               for point in points for failure in point.failures]
     listed += [f"- {point.where}, code {point.code}: missed, {miss}" for point in points for miss in point.misses]
-    lines += listed or [f"Every one of the {len(points)} points ran and holds every limit."]
+    lines += listed or ["Every point ran and holds every limit."]
+
+    # Operating points from the fallback
+    lines += ["", "Operating points", "----------------", ""]
+    lines += fallback_lines([(f"{point.where}, {run.bench}", run) for point in points
+                             for run in (point.gain_run, point.loop_run)])
     return "\n".join(lines) + "\n"

@@ -62,9 +62,20 @@ point (27 C, 1.20 V) the search picks code 3 at tt, 2 at slow and 5 at fast, so 
 corner with room on both sides. With the OTA extracted, the code-7 mirror pole sits at 19.4 MHz at slow and
 31.1 MHz at fast, against a loop crossover near 8 MHz.
 
-The trim procedure is proven at every process corner of the kit in [the trim sweep](doc/trim_sweep.rst), and the
-block benches at the crossings of the specification's ranges are recorded in [the crossings](doc/crossings.rst).
-Both run outside CI, with `make trim-sweep` and `make crossings`.
+The trim procedure is proven at every process corner of the kit in [the trim sweep](doc/trim_sweep.rst), run
+outside CI with `make trim-sweep` on the extracted OTA and CMFB. At 27 C and 1.20 V the search picks code 3 at tt,
+ff, sf and fs and code 4 at ss, and the chosen code then holds at all four supply and temperature extremes:
+
+| figure of the trim sweep | limit | worst | where |
+|---|---|---|---|
+| gain error after trim | within 0.75% | -0.357% | sf, 1.14 V, 85 C |
+| open-loop DC gain at the chosen code | at least 50 dB | 51.79 dB | sf, 1.14 V, 85 C |
+| loop gain, largest side or mean, every code | at most 0.9 | 0.750 | every point |
+
+The block benches at the four crossings of the specification's ranges are recorded in
+[the crossings](doc/crossings.rst), run with `make crossings`. Every bench ran at every crossing and holds every
+row that applies there; the closest is hold_phase_margin, 45.98 deg against 45 deg with ss devices and bcs
+passives.
 
 ![Column gain against trim code at the trim point](doc/trim_gain.png)
 
