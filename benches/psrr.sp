@@ -51,7 +51,7 @@ rreset reset_source pixel_rst 1k
 vselect select_source 0 {vddpix}
 rselect select_source row 1k
 
-* photocurrent during the transfer, set per run
+* photodiode without photocurrent: every run takes a dark line
 ipd pd 0 pwl(0 0 2.2u 0 2.21u 0 4.2u 0 4.21u 0)
 
 * Start the photodiode where a full-scale line leaves it, and the sampling capacitors' bottom plates, which
@@ -77,6 +77,7 @@ cloadn outn 0 1p
 set num_threads=1
 save v(outp) v(outn)
 set ripple = 10m
+* Refer errors to the input with the trimmed gain; the trim holds it within 0.75%, under 0.07 dB here.
 set gain = 4.00
 set min_db = 1000
 set offnull_min_db = 1000
