@@ -3,6 +3,9 @@ Design notes
 
 Each entry is a failure met while the first cut was built, with its cause and the fix that went in.
 
+In the entries on supply ripple, the figures come from the psrr bench's deck at one corner and trim code, run on
+copies that change one block at a time, with the OTA and CMFB extracted; other entries name their bench.
+
 Column side
 -----------
 
@@ -118,12 +121,12 @@ Servo on a rail at slow
    the inputs far outside the supplies and the outputs at a rail, and the servo missed its target. Bounding the
    servo's drive made it worse, because the common-mode term must make up the drop of the gate current through
    1 TOhm. The bench now starts every operating point at the balanced state with .nodeset, and gives 61.4 dB at
-   slow.
+   slow (``signoff sim signoff/ota.toml core --corner slow``).
 
 Mirror-node wiring of the first drawn OTA
    The first layout put about 85 fF of wiring on each mirror node, which moved the code-7 mirror pole from 55 to
    62 MHz on the schematic down to 23 MHz, and left the hold windows with 41.8 deg of phase margin at slow and
-   39.0 deg at fast against 45 deg. The mirror fingers now share their diffusion strips, each node has its own M1
+   39.0 deg at fast against 45 deg (stability bench, first layout extracted). The mirror fingers now share their diffusion strips, each node has its own M1
    track along its row and one M4 spine between the rows, and the mirror nodes carry 38.5 fF each. The hold margin
    is back over 45 deg at every corner; the figures are in the results table of the README.
 
