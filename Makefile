@@ -73,3 +73,33 @@ crossings: all
 
 clean:
 	rm -rf build
+
+# Run the sequencer's benches in Icarus
+.PHONY: sequencer-bench sequencer-flow
+sequencer-bench:
+	bash tests/rtl/run.sh
+
+# Run the kit's OpenROAD flow on the sequencer
+sequencer-flow:
+	$(PYTHON) flow/flow.py
+
+# Record the model's linearity and its gain error against the trim code, outside CI
+.PHONY: model-records
+model-records: all
+	for corner in tt slow fast; do \
+	  signoff sim signoff/column.toml model --corner $$corner --samples 0 --out build/model/$$corner || exit 1; \
+	done
+	$(PYTHON) scripts/model_records.py linearity --runs build/model --out build/model/records
+	$(PYTHON) scripts/model_records.py trim-codes --runs build/model --out build/model/records
+
+# Rerun the curve benches at typical and redraw the datasheet's plots, outside CI
+.PHONY: datasheet-plots
+CURVES := build/datasheet
+datasheet-plots: all
+	signoff sim signoff/column.toml stability --corner tt --samples 0 -j 1 --at curves=1 --out $(CURVES)/stability
+	signoff sim signoff/column.toml settle --corner tt --samples 0 -j 1 --at curves=1 --out $(CURVES)/settle
+	signoff sim signoff/column.toml psrr --corner tt --samples 0 -j 3 --at ripple_shift=-100e3,-50e3,0,50e3,100e3,133.3e3 --out $(CURVES)/psrr
+	$(PYTHON) scripts/plot_loop.py $(CURVES)/stability/spec --out doc/loop_gain.png
+	$(PYTHON) scripts/plot_settle.py $(CURVES)/settle/spec --out doc/settle.png
+	$(PYTHON) scripts/plot_ripple.py $(CURVES)/psrr/spec --out doc/ripple.png
+	$(PYTHON) scripts/plot_trim.py build/signoff/column/spec --out doc/trim_gain.png

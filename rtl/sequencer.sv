@@ -29,21 +29,33 @@ module sequencer (
 
     logic [7:0] count;
     logic       running;
+    logic       held;
     logic [7:0] count_next;
     logic       running_next;
+    logic       held_next;
+    logic       line_end;
 
-    // Advance the line counter, restart on line_start
+    // Advance the line counter and start a line when idle or at the end of one.
+    // A line_start during a running line is held and starts its line on the edge
+    // where the running line ends, so the hold windows keep their order.
+    assign line_end = running && count == 8'(LAST_CYCLE);
+
     always_comb begin
         count_next   = count;
         running_next = running;
-        if (line_start) begin
-            count_next   = 8'd0;
-            running_next = 1'b1;
-        end else if (running) begin
-            if (count == 8'(LAST_CYCLE)) begin
-                running_next = 1'b0;
+        held_next    = held;
+        if (!running || line_end) begin
+            if (line_start || held) begin
+                count_next   = 8'd0;
+                running_next = 1'b1;
+                held_next    = 1'b0;
             end else begin
-                count_next = count + 8'd1;
+                running_next = 1'b0;
+            end
+        end else begin
+            count_next = count + 8'd1;
+            if (line_start) begin
+                held_next = 1'b1;
             end
         end
     end
@@ -52,9 +64,11 @@ module sequencer (
         if (!rst_n) begin
             count   <= 8'd0;
             running <= 1'b0;
+            held    <= 1'b0;
         end else begin
             count   <= count_next;
             running <= running_next;
+            held    <= held_next;
         end
     end
 

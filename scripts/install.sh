@@ -12,8 +12,9 @@ fi
 python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore numpy scipy pytest gdstk matplotlib
 
 # Check the tools that come with the machine
-for tool in ngspice iverilog vvp signoff; do
+for tool in ngspice iverilog vvp signoff openroad yosys; do
   command -v "$tool" >/dev/null || { echo "missing tool: $tool" >&2; exit 1; }
 done
+[ -f "${FLOW_HOME:-}/Makefile" ] || { echo "missing OpenROAD-flow-scripts: FLOW_HOME is '${FLOW_HOME:-}'" >&2; exit 1; }
 [ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "missing kit: ${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" >&2; exit 1; }
 echo "install: done"

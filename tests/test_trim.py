@@ -5,7 +5,7 @@ import pytest
 from conftest import CASES
 from column_readout.results import ResultError
 from column_readout.search import nearest_code
-from column_readout.trim import TrimError, gains_of, open_loop_gain_db, transient_deck
+from column_readout.trim import TrimError, gains_of, open_loop_deck, open_loop_gain_db, transient_deck
 
 
 def test_gain_of_each_code():
@@ -40,3 +40,15 @@ def test_search_deck_runs_every_code_at_the_trim_point():
     deck = transient_deck("header.spice", "cells.spice", range(8), 27.0, 1.2, 3.3)
     assert ".temp 27.0" in deck and ".param vdd=1.2" in deck
     assert all(f"alterparam code={code}" in deck for code in range(8))
+
+
+def test_open_loop_deck_sweeps_the_target_from_the_low_extreme_to_the_high_one():
+    deck = open_loop_deck("header.spice", "cells.spice", 3)
+    control = deck[deck.index(".control"):].splitlines()
+    assert "dc vtarget -0.5 0.5 0.05" in control and not any(line.startswith(("op", "alter")) for line in control)
+    assert "let low_out = v(outp)[0] - v(outn)[0]" in control
+    assert "let high_in = v(inp)[last] - v(inn)[last]" in control
+    echoed = [line.split()[1] for line in control if line.startswith("echo")]
+    assert echoed == ["open_low_in", "open_low_out", "open_low_cm", "open_high_in", "open_high_out", "open_high_cm"]
+    assert "vtarget target 0 -0.5" in deck and "xota inp inn outp outn trim0 trim1 trim2" in deck
+    assert "vtrim0 trim0 0 1.2" in deck and "vtrim1 trim1 0 1.2" in deck and "vtrim2 trim2 0 0" in deck

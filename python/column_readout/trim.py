@@ -97,17 +97,19 @@ def transient_deck(header, netlist, codes, temp=None, vdd=None, vddpix=None):
     return "\n".join(lines) + "\n"
 
 
-def open_loop_deck(header, netlist, code):
-    """Deck for the open-loop DC gain in the amplify configuration, outputs at both amplify extremes.
+def amplifier_blocks():
+    """The OTA with its CMFB, bias and column sink."""
+    return [
+        "xota inp inn outp outn trim0 trim1 trim2 ibias vbnc vbpc vcmfb vdda 0 ota",
+        "xcmfb outp outn vrefp vrefn vcmfb ibias vdda 0 cmfb",
+        "xbias ibias vbnc vbpc iref_sink vdda 0 bias",
+        "xsink col iref_sink 0 colsink",
+    ]
 
-    A bench-only servo drives each summing node through 1 TOhm, far above every impedance that matters, and sets
-    outp - outn to the target and the input common mode to vicm. The gain is the output step over the input step.
-    """
-    return "\n".join([
-        "* open-loop DC gain with the summing-node servo",
-        f".include {header}",
-        f".include {netlist}",
-        *SUPPLIES,
+
+def amplify_network():
+    """The CDS block in its amplify state with the amplifier blocks, switch pins held."""
+    return [
         f"vcol col 0 {RESET_LEVEL}",
         "vsa sa 0 {vddpix}",
         "vsab sab 0 0",
@@ -116,37 +118,54 @@ def open_loop_deck(header, netlist, code):
         "vss ss 0 0",
         "vssb ssb 0 {vddpix}",
         "vorst orst 0 0",
-        *(f"vtrim{bit} trim{bit} 0 {1.2 * ((code >> bit) & 1)}" for bit in range(3)),
-        "vtarget target 0 -0.5",
+        "xcds col sr srb ss ssb sa sab orst inp inn outp outn vicm vrefp vrefn vdda vddpix 0 cds",
+        *amplifier_blocks(),
+    ]
+
+
+def summing_servo(target):
+    """Bench-only servo that sets outp - outn to v(target) and the input common mode to vicm.
+
+    It drives each summing node through 1 TOhm, far above every impedance that matters.
+    """
+    return [
+        f"vtarget target 0 {target:g}",
         "bservop servop 0 v = 0.7 + 5e4*(v(target) - v(outp) + v(outn)) + 1e5*(1.4 - v(inp) - v(inn))/2",
         "bservon servon 0 v = 0.7 - 5e4*(v(target) - v(outp) + v(outn)) + 1e5*(1.4 - v(inp) - v(inn))/2",
         "rservop servop inp 1e12",
         "rservon servon inn 1e12",
-        "xcds col sr srb ss ssb sa sab orst inp inn outp outn vicm vrefp vrefn vdda vddpix 0 cds",
-        "xota inp inn outp outn trim0 trim1 trim2 ibias vbnc vbpc vcmfb vdda 0 ota",
-        "xcmfb outp outn vrefp vrefn vcmfb ibias vdda 0 cmfb",
-        "xbias ibias vbnc vbpc iref_sink vdda 0 bias",
-        "xsink col iref_sink 0 colsink",
+    ]
+
+
+def open_loop_deck(header, netlist, code, steps=20, low=-0.5, high=0.5):
+    """Deck for the open-loop DC gain in the amplify configuration, outputs at both amplify extremes.
+
+    The gain is the output step over the input step. Sweep the target from the low extreme to the high one, because
+    each point of a DC sweep starts from the one before: a lone operating point at the high extreme, reached in one
+    step, failed on the schematic at fs, 1.26 V and -20 C.
+    """
+    lines = [
+        "* open-loop DC gain with the summing-node servo",
+        f".include {header}",
+        f".include {netlist}",
+        *SUPPLIES,
+        *amplify_network(),
+        *(f"vtrim{bit} trim{bit} 0 {1.2 * ((code >> bit) & 1)}" for bit in range(3)),
+        *summing_servo(low),
         ".control",
         "set num_threads=1",
-        "op",
-        "let low_in = v(inp)-v(inn)",
-        "let low_out = v(outp)-v(outn)",
-        "let low_cm = (v(inp)+v(inn))/2",
-        "echo open_low_in = $&low_in",
-        "echo open_low_out = $&low_out",
-        "echo open_low_cm = $&low_cm",
-        "alter vtarget dc=0.5",
-        "op",
-        "let high_in = v(inp)-v(inn)",
-        "let high_out = v(outp)-v(outn)",
-        "let high_cm = (v(inp)+v(inn))/2",
-        "echo open_high_in = $&high_in",
-        "echo open_high_out = $&high_out",
-        "echo open_high_cm = $&high_cm",
-        ".endc",
-        ".end",
-    ]) + "\n"
+        f"dc vtarget {low:g} {high:g} {(high - low) / steps:g}",
+        "let last = length(v(inp)) - 1",
+    ]
+    for side, index in (("low", "0"), ("high", "last")):
+        lines += [
+            f"let {side}_in = v(inp)[{index}] - v(inn)[{index}]",
+            f"let {side}_out = v(outp)[{index}] - v(outn)[{index}]",
+            f"let {side}_cm = (v(inp)[{index}] + v(inn)[{index}])/2",
+            *(f"echo open_{side}_{part} = $&{side}_{part}" for part in ("in", "out", "cm")),
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def simulate(deck, folder, name):

@@ -19,39 +19,6 @@ def held_code(text):
     return code
 
 
-def swept_open_loop_deck(header, netlist, code, steps=20):
-    """Open-loop deck that reaches the high output extreme by a DC sweep of the target from the low one.
-
-    Sweep the target, because each point of a DC sweep starts from the one before. A lone operating point at the
-    high extreme, reached in one step or through zero, failed on the schematic at fs, 1.26 V and -20 C, and ngspice's
-    transient fallback stopped short of it with the summing nodes 10 mV off vicm.
-    """
-    deck = open_loop_deck(header, netlist, code)
-    low = re.search(r"^vtarget target 0 (\S+)$", deck, re.M)
-    high = re.findall(r"^alter vtarget dc=(\S+)$", deck, re.M)
-    if not low or len(high) != 1 or ".control\n" not in deck:
-        raise TrimError("the open-loop deck no longer sets its target once for each extreme")
-    low, high = float(low[1]), float(high[0])
-    names = [f"open_{side}_{part}" for side in ("low", "high") for part in ("in", "out", "cm")]
-    if any(f"echo {name} = " not in deck for name in names):
-        raise TrimError("the open-loop deck no longer prints " + ", ".join(names))
-    control = [
-        ".control",
-        "set num_threads=1",
-        f"dc vtarget {low:g} {high:g} {(high - low) / steps:g}",
-        "let last = length(v(inp)) - 1",
-    ]
-    for side, index in (("low", "0"), ("high", "last")):
-        control += [
-            f"let {side}_in = v(inp)[{index}] - v(inn)[{index}]",
-            f"let {side}_out = v(outp)[{index}] - v(outn)[{index}]",
-            f"let {side}_cm = (v(inp)[{index}] + v(inn)[{index}])/2",
-            *(f"echo open_{side}_{part} = $&{side}_{part}" for part in ("in", "out", "cm")),
-        ]
-    control += [".endc", ".end"]
-    return deck[:deck.index(".control\n")] + "\n".join(control) + "\n"
-
-
 def ran_at(text, temp):
     """Check that every analysis of an ngspice log ran at the wanted temperature."""
     used = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
@@ -77,7 +44,7 @@ def main():
         gain = gains_of(text, [code])[code]
 
         # Measure the open-loop DC gain at the held code
-        text = simulate(swept_open_loop_deck(header, netlist, code), folder, "open_loop")
+        text = simulate(open_loop_deck(header, netlist, code), folder, "open_loop")
         ran_at(text, float(temp))
         dcgain = open_loop_gain_db(text)
     except (TrimError, ResultError, SearchError) as error:
