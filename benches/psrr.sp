@@ -10,14 +10,19 @@
 
 .param code=0
 
+* Curve runs move both ripple bands by ripple_shift (Hz), set with --at; the sign-off runs leave it at zero.
+.param ripple_shift=0
+
 * supplies, the ripple on vdda through the supply's own resistance
 * The ripple's sine and cosine parts at each frequency are set per run by four DC sources. It rises over the
 * first 0.1 us through vrise, a source that is zero at the operating point, so every run starts from the same
 * operating point even where ngspice finds it by a transient ramp of the sources.
 vsupply supply_dc 0 {vdd}
 vrise rise 0 pwl(0 0 100n 1)
-bripple supply_source supply_dc v = v(rise)*(v(sine1)*sin(6.283185307e6*time) + v(cosine1)*cos(6.283185307e6*time)
-+ + v(sine2)*sin(7.330382858e6*time) + v(cosine2)*cos(7.330382858e6*time))
+bripple supply_source supply_dc v = v(rise)*(v(sine1)*sin((6.283185307e6 + 6.283185307*{ripple_shift})*time)
++ + v(cosine1)*cos((6.283185307e6 + 6.283185307*{ripple_shift})*time)
++ + v(sine2)*sin((7.330382858e6 + 6.283185307*{ripple_shift})*time)
++ + v(cosine2)*cos((7.330382858e6 + 6.283185307*{ripple_shift})*time))
 rsupply supply_source vdda 1
 vsine1 sine1 0 0
 vcosine1 cosine1 0 0

@@ -13,6 +13,10 @@ rcol col_source col 20k
 
 .include cycle_sources.sp
 
+* Curve runs (--at curves=1) write the output waveforms at codes 0 and 7 into the run folder.
+.param curves=0
+.csparam curves={curves}
+
 .control
 set num_threads=1
 save v(outp) v(outn) v(amp)
@@ -29,6 +33,11 @@ foreach code 0 1 2 3 4 5 6 7
   let outside = abs(vod - vfinal) gt 1e-3
   let t_settle_max_ns = (vecmax(time * outside * window) - tamp) * 1e9
   let cm_excursion_mv = vecmax(abs(vcm - vcm_final) * window) * 1e3
+  if curves > 0
+    if ($code = 0) | ($code = 7)
+      wrdata settle_code{$code}.dat vod vcm
+    end
+  end
   echo settle at trim code $code
   print t_settle_max_ns cm_excursion_mv vfinal
   destroy all

@@ -55,6 +55,10 @@ Xcds col sr srb ss ssb sa sab orst inp inn outp outn vicm vrefp vrefn vdda vddpi
 XCLP outp 0 cap_cmim w=25.8u l=25.8u
 XCLN outn 0 cap_cmim w=25.8u l=25.8u
 
+* Curve runs (--at curves=1) write the amplify-phase loop gain at codes 0 and 7 into the run folder.
+.param curves=0
+.csparam curves={curves}
+
 * loop probe at both outputs, voltage and current injection
 Vinjp outp op dc 0 ac 0
 Vinjn outn on dc 0 ac 0
@@ -172,6 +176,11 @@ foreach config 1 0
         let tmag = mag(t)
         let tph = 180/pi*cph(t)
         let tdc = tmag[0]
+        if curves > 0
+          if ($config = 1) & ($extreme = 0.5) & (($code = 0) | ($code = 7))
+            wrdata loop_{$modename}_code{$code}.dat tmag tph
+          end
+        end
         meas ac fu when tmag = 1 fall = 1
         meas ac phu find tph at = fu
         let pm = 180 + phu

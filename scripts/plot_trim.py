@@ -6,10 +6,10 @@ import re
 import sys
 from pathlib import Path
 
-import matplotlib
+import matplotlib.pyplot as plt
 
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from plot_common import netlists, run_folder, run_label, save  # noqa: E402
 
 CORNERS = {"tt": "tt", "slow": "ss, wcs passives", "fast": "ff, bcs passives"}
 
@@ -31,19 +31,22 @@ def main():
     args = parser.parse_args()
 
     # Draw one curve a process corner
-    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    figure, axes = plt.subplots(figsize=(5, 3.4))
+    kinds = set()
     for corner, label in CORNERS.items():
-        gains = read_gains(Path(args.runs) / "trim" / corner / "command.log")
+        folder = run_folder(args.runs, "trim", corner)
+        gains = read_gains(folder / "command.log")
+        kinds.add(netlists(folder))
         axes.plot(list(gains), list(gains.values()), marker="o", label=label)
+    if len(kinds) != 1:
+        raise SystemExit(f"the corners ran on different netlists: {sorted(kinds)}")
     for level in (4.0 * 0.9925, 4.0, 4.0 * 1.0075):
         axes.axhline(level, color="grey", linestyle="--" if level != 4.0 else "-", linewidth=0.8)
     axes.set_xlabel("trim code")
     axes.set_ylabel("column gain")
-    axes.set_title("Column gain at 27 C and 1.20 V (schematic)", fontsize=10)
+    axes.set_title(f"Column gain at 27 C and 1.20 V ({run_label(args.runs)}, trim bench)\n{kinds.pop()}", fontsize=9)
     axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(args.out)
-    print(f"wrote {args.out}")
+    save(figure, args.out)
 
 
 if __name__ == "__main__":
