@@ -197,3 +197,35 @@ Reference run on another operating point
    near 0.06 V against the 2.5 V that .ic sets. The bench now resets the circuit before every run and starts the
    ripple from a source that is zero at the operating point, so the runs start alike; the crossing then reads
    48.4 dB at code 0. The start still differs from the one that the deck intends at that crossing.
+
+Model and sequencer
+-------------------
+
+Sampled swing larger than the column swing
+   The first cut of the model read the column gain 0.149% below the transistor column at tt, and about 0.17% low
+   at every code, so the open-loop gain was not the cause. A transient of the CDS block showed that each sampling
+   switch leaves an error that grows as the column falls (-1.27 mV at 1.37 V, -1.63 mV at 1.15 V), so the sampled
+   swing is 0.146% larger than the swing on the column line. The model bench now tabulates each switch's error
+   against the column level from a block run of the CDS network with its level shifters, sink and bias, and the
+   model adds it when it samples. The model bench at tt then agreed within 0.013%, with no factor fitted.
+
+A line start during a running line
+   The sequencer restarted its count on every line_start, so a line_start inside the amplify phase dropped amp and
+   raised orst on the same edge, and out_valid fell on the edge where orst rose. The self-checking bench, which
+   starts lines during a running line, caught it. A line_start during a line is now held and starts its line at
+   the edge where the running line ends, and further requests in the same line merge into it. Lines 200 clocks
+   apart give the same outputs clock for clock, which a run of the old and new RTL against each other over 2000
+   lines and the column's co-simulation at tt both showed.
+
+Unknown test in Icarus
+   In Icarus 13, $isunknown on a concatenation of known bits returned true, so the first reset test read unknown
+   outputs where there were none. The reset test reduces the outputs with xor, which gives x for any unknown bit.
+
+Servo of the OTA figures bench
+   The OTA figures bench sets its DC point through 1 TOhm onto a servo capacitor. With 1 F the slew transient
+   stopped with 'timestep too small'; with 1 uF it runs, and the servo is still far below 100 Hz.
+
+Open-loop gain by one step
+   The trim bench reached the high output extreme in one operating point from the low one, a step that had failed
+   to converge in the hold bench at one crossing. The open-loop deck of the trim bench now sweeps its target from
+   -0.5 V to +0.5 V in 20 steps, and the hold bench and the model bench use the same servo.
