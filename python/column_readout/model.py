@@ -8,8 +8,8 @@ from pathlib import Path
 
 from .results import ResultError, figures
 from .search import CODES, SearchError, column_gain, gain_error_pct, nearest_code
-from .trim import (RESET_LEVEL, SUPPLIES, SWINGS, TRIM_TEMP, TRIM_VDD, TRIM_VDDPIX, VICM, TrimError, amplifier_blocks,
-                   amplify_network, gains_of, simulate, summing_servo, transient_deck)
+from .trim import (RESET_LEVEL, SWINGS, TRIM_TEMP, TRIM_VDD, TRIM_VDDPIX, VICM, TrimError, amplifier_blocks,
+                   amplify_network, deck_head, gains_of, simulate, summing_servo, transient_deck, trim_bits)
 
 ROOT = Path(__file__).resolve().parents[2]
 MODEL_SOURCES = [ROOT / "model" / "column_model.sv", ROOT / "model" / "column_model_tb.sv", ROOT / "rtl" / "sequencer.sv"]
@@ -46,22 +46,6 @@ def output_points():
 
 SWEEP_NAMES = ("vout", "vin", "vcm", "vocm")
 CAP_PINS = ("inn", "inp", "col", "outp", "outn")
-
-
-def trim_bits(code):
-    return [f"vtrim{bit} trim{bit} 0 {1.2 * ((code >> bit) & 1)}" for bit in range(3)]
-
-
-def deck_head(title, header, netlist, temp, vdd, vddpix):
-    return [
-        f"* {title}",
-        f".include {header}",
-        *([f".temp {temp}"] if temp is not None else []),
-        *([f".param vdd={vdd}"] if vdd is not None else []),
-        *([f".param vddpix={vddpix}"] if vddpix is not None else []),
-        f".include {netlist}",
-        *SUPPLIES,
-    ]
 
 
 def capacitance_deck(header, netlist, temp=None, vdd=None, vddpix=None):
@@ -195,9 +179,7 @@ def open_loop_sweep_deck(header, netlist, codes, temp=None, vdd=None, vddpix=Non
     end = SWEEP_STEP * (SWEEP_SIDE_POINTS - 1)
     lines = deck_head("open-loop input error against output level", header, netlist, temp, vdd, vddpix) + [
         *amplify_network(),
-        "vtrim0 trim0 0 0",
-        "vtrim1 trim1 0 0",
-        "vtrim2 trim2 0 0",
+        *trim_bits(0),
         *summing_servo(-end),
         ".control",
         "set num_threads=1",

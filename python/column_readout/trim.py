@@ -97,6 +97,22 @@ def transient_deck(header, netlist, codes, temp=None, vdd=None, vddpix=None):
     return "\n".join(lines) + "\n"
 
 
+def trim_bits(code):
+    return [f"vtrim{bit} trim{bit} 0 {1.2 * ((code >> bit) & 1)}" for bit in range(3)]
+
+
+def deck_head(title, header, netlist, temp, vdd, vddpix):
+    return [
+        f"* {title}",
+        f".include {header}",
+        *([f".temp {temp}"] if temp is not None else []),
+        *([f".param vdd={vdd}"] if vdd is not None else []),
+        *([f".param vddpix={vddpix}"] if vddpix is not None else []),
+        f".include {netlist}",
+        *SUPPLIES,
+    ]
+
+
 def amplifier_blocks():
     """The OTA with its CMFB, bias and column sink."""
     return [
@@ -144,13 +160,9 @@ def open_loop_deck(header, netlist, code, steps=20, low=-0.5, high=0.5):
     each point of a DC sweep starts from the one before: a lone operating point at the high extreme, reached in one
     step, failed on the schematic at fs, 1.26 V and -20 C.
     """
-    lines = [
-        "* open-loop DC gain with the summing-node servo",
-        f".include {header}",
-        f".include {netlist}",
-        *SUPPLIES,
+    lines = deck_head("open-loop DC gain with the summing-node servo", header, netlist, None, None, None) + [
         *amplify_network(),
-        *(f"vtrim{bit} trim{bit} 0 {1.2 * ((code >> bit) & 1)}" for bit in range(3)),
+        *trim_bits(code),
         *summing_servo(low),
         ".control",
         "set num_threads=1",
