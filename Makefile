@@ -1,6 +1,6 @@
 # Column readout macro
 
-PYTHON ?= python3
+PYTHON ?= $(CURDIR)/build/venv/bin/python
 JOBS ?= $(shell nproc)
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT

@@ -17,8 +17,12 @@ vdda vdda_source 0 pwl(0 0 1u {vdd})
 rdda vdda_source vdda 1
 vpix vddpix_source 0 {vddpix}
 rpix vddpix_source vddpix 10
-ibias ibias_source ibias dc 5u
-vbias ibias_source 0 pwl(0 0 1u {vdd})
+.include bias_line.sp
+iline ibias_reference 0 pwl(0 0 1u 5u)
+* Measure the bias line apart, so that the power figure holds only what enters the ibias pin
+vline_supply vdda line_supply 0
+xline line_out ibias_reference line_supply bias_line
+vline_out line_out ibias 0
 
 * references
 vicm vicm_source 0 pwl(0 0 1u 0.70)
@@ -88,7 +92,7 @@ cloadn outn 0 1p
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(col) v(vdda) v(vddpix) v(ibias) i(vdda) i(vpix)
+save v(outp) v(outn) v(col) v(vdda) v(vddpix) v(ibias) i(vdda) i(vpix) i(vline_supply) i(vline_out)
 tran 2n 34u
 
 * Sample column and output levels in each line (line k starts at 2 + 8k us)
@@ -111,7 +115,7 @@ let gain = (out4 - out3) / (swing4 - swing3)
 let first_error_mv = abs(out1 - out3) * 1e3
 
 * Average the power of the fourth line from both supplies and the bias input
-let power_total = -i(vdda) * v(vdda) - i(vpix) * v(vddpix) + 5e-6 * v(ibias)
+let power_total = -(i(vdda) + i(vline_supply)) * v(vdda) - i(vpix) * v(vddpix) + i(vline_out) * v(ibias)
 meas tran power_avg avg power_total from=26u to=34u
 let power_uw = power_avg * 1e6
 let swing4_mv = swing4 * 1e3

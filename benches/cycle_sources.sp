@@ -10,7 +10,9 @@ vdda vdda_source 0 {vdd}
 rdda vdda_source vdda 1
 vpix vddpix_source 0 {vddpix}
 rpix vddpix_source vddpix 10
-ibias vdda ibias dc 5u
+.include bias_line.sp
+iline ibias_reference 0 dc 5u
+xline ibias ibias_reference vdda bias_line
 vicm vicm_source 0 0.70
 ricm vicm_source vicm 100
 vrefp vrefp_source 0 0.85

@@ -7,7 +7,9 @@
 * supplies, bias and references
 Vvdda vdda 0 {vdd}
 Vvddpix vddpix 0 {vddpix}
-Ibias 0 ibias 5u
+.include bias_line.sp
+iline ibias_reference 0 dc 5u
+xline ibias ibias_reference vdda bias_line
 Vvicm vicmsource 0 0.70
 Rvicm vicmsource vicm 100
 Vvrefp vrefpsource 0 0.85

@@ -11,7 +11,9 @@
 * supplies, references and bias
 vdda vdda 0 {vdd}
 vpix vddpix 0 {vddpix}
-ibias vdda ibias dc 5u
+.include bias_line.sp
+iline ibias_reference 0 dc 5u
+xline ibias ibias_reference vdda bias_line
 vicm vicm 0 0.70
 vrefp vrefp 0 0.85
 vrefn vrefn 0 0.35

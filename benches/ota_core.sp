@@ -5,7 +5,9 @@
 
 * supplies, bias and references
 Vvdda vdda 0 {vdd}
-Ibias 0 ibias 5u
+.include bias_line.sp
+iline ibias_reference 0 dc 5u
+xline ibias ibias_reference vdda bias_line
 Vvrefp vrefpsource 0 0.85
 Rvrefp vrefpsource vrefp 100
 Vvrefn vrefnsource 0 0.35

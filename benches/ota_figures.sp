@@ -11,7 +11,10 @@ Vvdda vdda 0 {vdd}
 Vota vdda vdda_ota 0
 Vcmfb vdda vdda_cmfb 0
 Vbias vdda vdda_bias 0
-Ibias 0 ibias 5u
+.include bias_line.sp
+iline ibias_reference 0 dc 5u
+xline line_out ibias_reference vdda bias_line
+vline_out line_out ibias 0
 
 * references, and the column sink reference's diode near 0.7 V
 Vvrefp vrefpsource 0 0.85
@@ -67,7 +70,7 @@ if (vodmiss > 5m) | (vicmmiss > 5m)
 end
 let power_ota = v(vdda)*i(vota)
 let power_cmfb = v(vdda)*i(vcmfb)
-let power_bias = v(vdda)*i(vbias) + 5e-6*v(ibias)
+let power_bias = v(vdda)*i(vbias) + v(ibias)*i(vline_out)
 let power_total = power_ota + power_cmfb + power_bias
 let power_uw = power_total*1e6
 let power_ota_uw = power_ota*1e6

@@ -30,7 +30,9 @@ vsine2 sine2 0 0
 vcosine2 cosine2 0 0
 vpix vddpix_source 0 {vddpix}
 rpix vddpix_source vddpix 10
-ibias vdda ibias dc 5u
+.include bias_line.sp
+iline ibias_reference 0 dc 5u
+xline ibias ibias_reference vdda bias_line
 
 * references
 vicm vicm_source 0 0.70

@@ -1,15 +1,21 @@
 #!/usr/bin/env bash
 # Install build and test packages
 set -euo pipefail
+cd "$(dirname "$0")/.."
 
 # Add system tools
 if command -v apt-get >/dev/null; then
   apt-get update -qq
-  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make rsync coreutils patch >/dev/null
+  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make rsync coreutils patch python3-venv >/dev/null
 fi
 
-# Add Python packages
-python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore numpy scipy pytest gdstk matplotlib
+# Add Python packages to a virtual environment under build/
+# The system Python may be externally managed, where pip refuses to install, so the project keeps its own.
+venv=build/venv
+if [ ! -x "$venv/bin/python" ]; then
+  python3 -m venv "$venv"
+fi
+"$venv/bin/python" -m pip install -q --disable-pip-version-check numpy scipy pytest gdstk matplotlib
 
 # Check the tools that come with the machine
 for tool in ngspice iverilog vvp signoff openroad yosys; do
