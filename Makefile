@@ -48,11 +48,18 @@ column: all
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Run every sign-off configuration
+# Run every sign-off configuration, side by side, and print each one's output when all have finished
+SIGNOFF_LOGS := build/signoff-logs
 signoff: all
-	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run -j $(JOBS) $$config || status=1; \
+	@mkdir -p $(SIGNOFF_LOGS); \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run -j $(JOBS) $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; echo $$? > $(SIGNOFF_LOGS)/$$name.status ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat $(SIGNOFF_LOGS)/$$name.log; \
+	  [ "$$(cat $(SIGNOFF_LOGS)/$$name.status 2>/dev/null)" = 0 ] || { echo "signoff run $$config exited $$(cat $(SIGNOFF_LOGS)/$$name.status 2>/dev/null)"; status=1; }; \
 	done; exit $$status
 
 # Print the open items

@@ -59,6 +59,10 @@ Voutpcheck outpcheck 0 dc 0.35 ac 0
 Voutncheck outncheck 0 dc 0.85 ac 0
 Xcheck colcheck srcheck srbcheck sscheck ssbcheck 0 vddpix 0 inpcheck inncheck outpcheck outncheck vicm vrefp vrefn vdda vddpix 0 cds
 
+* Hold the copy's summing nodes, the sample caps' top plates, and read their currents
+Vsumpcheck xcheck.sump 0 0.70
+Vsumncheck xcheck.sumn 0 0.70
+
 * Read the temperature for kT/C
 Btemperature temperature 0 v=temper
 
@@ -82,8 +86,8 @@ print ron_sr_high_kohm ron_ss_high_kohm ron_nmos_high_kohm
 * Read the sample caps from the column
 alter vcolcheck dc = 1.0
 ac lin 1 10k 10k
-let cs = mag(i(vinpcheck))/(2*pi*10k)
-let cr = mag(i(vinncheck))/(2*pi*10k)
+let cs = mag(i(vsumpcheck))/(2*pi*10k)
+let cr = mag(i(vsumncheck))/(2*pi*10k)
 set cs = "$&cs"
 set cr = "$&cr"
 
@@ -92,8 +96,8 @@ alter vcolcheck acmag = 0
 alter voutpcheck acmag = 1
 alter voutncheck acmag = 1
 ac lin 1 10k 10k
-let cf = mag(i(vinpcheck))/(2*pi*10k)
-let cfplus = mag(i(vinncheck))/(2*pi*10k)
+let cf = mag(i(vsumpcheck))/(2*pi*10k)
+let cfplus = mag(i(vsumncheck))/(2*pi*10k)
 let cs = $cs
 let cr = $cr
 let cs_pf = cs/1p
@@ -108,12 +112,12 @@ let ktc_col_uv = sqrt(1.380649e-23*$kelvin*(1/cs + 1/cr))/1u
 print cs_pf cr_pf cf_pf cfplus_pf ratio_cs_cf ratio_cr_cfplus ktc_col_uv
 
 * Run the sampling phase
-save v(colhigh) v(collow) v(xhigh.bottomr) v(xhigh.bottoms) v(innhigh) v(inphigh) v(xlow.bottomr) v(xlow.bottoms) v(innlow) v(inplow)
+save v(colhigh) v(collow) v(xhigh.bottomr) v(xhigh.bottoms) v(xhigh.sumn) v(xhigh.sump) v(xlow.bottomr) v(xlow.bottoms) v(xlow.sumn) v(xlow.sump)
 tran 1n 5.1u
-let sr_high = v(xhigh.bottomr)-v(innhigh)
-let ss_high = v(xhigh.bottoms)-v(inphigh)
-let sr_low = v(xlow.bottomr)-v(innlow)
-let ss_low = v(xlow.bottoms)-v(inplow)
+let sr_high = v(xhigh.bottomr)-v(xhigh.sumn)
+let ss_high = v(xhigh.bottoms)-v(xhigh.sump)
+let sr_low = v(xlow.bottomr)-v(xlow.sumn)
+let ss_low = v(xlow.bottoms)-v(xlow.sump)
 meas tran held_sr_high find sr_high at=2.15u
 meas tran held_ss_high find ss_high at=5.05u
 meas tran held_sr_low find sr_low at=2.15u

@@ -19,15 +19,15 @@ Xpixel vpix rst row col pd 0 pixel3t
 
 * column sink fed as the bias block feeds it
 Iref vdda iref 1u
-Xsink col iref 0 colsink
+Xsink col iref 0 vdda vdda 0 colsink
 
 * two more sinks held at 0.25 V and 1.0 V
 Iref25 vdda iref25 1u
 Vcol25 col25 0 0.25
-Xsink25 col25 iref25 0 colsink
+Xsink25 col25 iref25 0 vdda vdda 0 colsink
 Iref100 vdda iref100 1u
 Vcol100 col100 0 1.0
-Xsink100 col100 iref100 0 colsink
+Xsink100 col100 iref100 0 vdda vdda 0 colsink
 
 * level shifter with its own supplies, loaded by an hv sampling switch gate on each output
 Vls_a ls_vdda 0 {vdd}

@@ -69,12 +69,19 @@ xrow_shift pixel_reset pixel_rst pixel_rstb vlogic vrow 0 lvlshift
 vselect select_source 0 {vddpix}
 rselect select_source row 1k
 
-* Draw photocurrent out of the photodiode: line 1 small, line 2 twice full scale, line 3 as line 1, line 4 full scale
+* Load the photodiode with 150 fF more, so that its dark current drifts a line by under 15 mV even at 85 C. The kit
+* diode leaks about 1 nA at fast whatever its area, 75 mV over the 3 us between the samples on the pixel's own 36 fF,
+* which took a fixed photocurrent past full scale. The capacitor is ideal, so every corner converts nearly alike.
+cstore pd 0 150f
+
+* Draw photocurrent out of the photodiode from 2.2 us to 4.2 us into each line: lines 1 and 3 near 100 mV, line 2
+* twice full scale, line 4 just under full scale
+.param current_small=11n current_over=56n current_full=25n
 ipd pd 0 pwl(0 0
-+ 4.2u 0 4.21u 2n 6.2u 2n 6.21u 0
-+ 12.2u 0 12.21u 9.9n 14.2u 9.9n 14.21u 0
-+ 20.2u 0 20.21u 2n 22.2u 2n 22.21u 0
-+ 28.2u 0 28.21u 4.9n 30.2u 4.9n 30.21u 0)
++ 4.2u 0 4.21u {current_small} 6.2u {current_small} 6.21u 0
++ 12.2u 0 12.21u {current_over} 14.2u {current_over} 14.21u 0
++ 20.2u 0 20.21u {current_small} 22.2u {current_small} 22.21u 0
++ 28.2u 0 28.21u {current_full} 30.2u {current_full} 30.21u 0)
 
 * trim code from bench sources
 vtrim0 trim0_source 0 {1.2*(code-2*floor(code/2))}
@@ -100,6 +107,8 @@ let vod = v(outp) - v(outn)
 meas tran reset1 find v(col) at=3.99u
 meas tran signal1 find v(col) at=6.99u
 meas tran out1 find vod at=9.7u
+meas tran reset2 find v(col) at=11.99u
+meas tran signal2 find v(col) at=14.99u
 meas tran reset3 find v(col) at=19.99u
 meas tran signal3 find v(col) at=22.99u
 meas tran out3 find vod at=25.7u
@@ -108,17 +117,42 @@ meas tran signal4 find v(col) at=30.99u
 meas tran out4 find vod at=33.7u
 meas tran col_min_v min v(col) from=3u to=34u
 
+* Take each line's swing at the column
+let swing1_mv = (reset1 - signal1) * 1e3
+let swing2_mv = (reset2 - signal2) * 1e3
+let swing3_mv = (reset3 - signal3) * 1e3
+let swing4_mv = (reset4 - signal4) * 1e3
+print swing1_mv
+print swing2_mv
+print swing3_mv
+print swing4_mv
+print out1
+print out3
+print out4
+
 * Take the gain between the full-scale and the small line
-let swing3 = reset3 - signal3
-let swing4 = reset4 - signal4
-let gain = (out4 - out3) / (swing4 - swing3)
+let gain = (out4 - out3) / (swing4_mv - swing3_mv) * 1e3
 let first_error_mv = abs(out1 - out3) * 1e3
 
 * Average the power of the fourth line from both supplies and the bias input
 let power_total = -(i(vdda) + i(vline_supply)) * v(vdda) - i(vpix) * v(vddpix) + i(vline_out) * v(ibias)
 meas tran power_avg avg power_total from=26u to=34u
 let power_uw = power_avg * 1e6
-let swing4_mv = swing4 * 1e3
-print gain first_error_mv power_uw col_min_v swing4_mv out1 out3 out4
+print power_uw
+print col_min_v
+
+* Print the gain only with every regular line inside full scale, because past it the gain reads compression.
+* Print first_error_mv only after a line well past full scale, because line 3 must recover from it.
+* Print each figure on its own line, so that a failed measure withholds only the figures that it feeds.
+if (swing1_mv > 250) | (swing3_mv > 250) | (swing4_mv > 250)
+  echo Error: a regular line leaves the 250 mV full scale and the gain is not printed
+else
+  print gain
+end
+if swing2_mv < 450
+  echo Error: line 2 swings under 450 mV and first_error_mv is not printed
+else
+  print first_error_mv
+end
 .endc
 .end

@@ -4,22 +4,11 @@
 .include ../spice/bias.sp
 .include ../spice/cds.sp
 
-* supplies, bias and references
+* supplies and the input common-mode reference
 Vvdda vdda 0 {vdd}
 Vvddpix vddpix 0 {vddpix}
-.include bias_line.sp
-iline ibias_reference 0 dc 5u
-xline ibias ibias_reference vdda bias_line
 Vvicm vicmsource 0 0.70
 Rvicm vicmsource vicm 100
-Vvrefp vrefpsource 0 0.85
-Rvrefp vrefpsource vrefp 100
-Vvrefn vrefnsource 0 0.35
-Rvrefn vrefnsource vrefn 100
-
-* column sink reference stand-in, its diode sits near 0.7 V
-Vsink sinksource 0 0.70
-Rsink sinksource iref 10k
 
 * reset configuration: orst high, sampling switches open
 Vorst orstsource 0 {vdd}
@@ -39,14 +28,9 @@ Rsab sabsource sab 1k
 Vcol colsource 0 1.0
 Rcol colsource col 10k
 
-* trim code
+* bias line, references and trim code, set per run below
 .param bit0=0 bit1=0 bit2=0
-Vt0 t0source 0 {bit0*vdd}
-Rt0 t0source trim0 1k
-Vt1 t1source 0 {bit1*vdd}
-Rt1 t1source trim1 1k
-Vt2 t2source 0 {bit2*vdd}
-Rt2 t2source trim2 1k
+.include ota_bench.sp
 
 * amplifier under test and next-stage loads
 Xbias ibias vbnc vbpc iref vdda 0 bias

@@ -27,7 +27,9 @@ let out_code0_mv = (dark0 + 0.5) * 1e3
 print out_code0_mv
 destroy all
 
-* code 7, strongest boost, the figure judged
+* Code 7, strongest boost, the figure judged. It is the dark output's departure from -0.5 V after the reset has
+* stored the OTA's offset at this code, so over mismatch samples its sigma is what the storage leaves: the
+* mismatch of the feedback gates' charge injection onto the OTA inputs and of the storage caps.
 alterparam code = 7
 reset
 tran 2n 4.8u

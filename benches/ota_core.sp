@@ -3,28 +3,10 @@
 .include ../spice/cmfb.sp
 .include ../spice/bias.sp
 
-* supplies, bias and references
+* supply, bias line, references and trim code 7
 Vvdda vdda 0 {vdd}
-.include bias_line.sp
-iline ibias_reference 0 dc 5u
-xline ibias ibias_reference vdda bias_line
-Vvrefp vrefpsource 0 0.85
-Rvrefp vrefpsource vrefp 100
-Vvrefn vrefnsource 0 0.35
-Rvrefn vrefnsource vrefn 100
-
-* column sink reference stand-in, its diode sits near 0.7 V
-Vsink sinksource 0 0.70
-Rsink sinksource iref 10k
-
-* trim code
 .param bit0=1 bit1=1 bit2=1
-Vt0 t0source 0 {bit0*vdd}
-Rt0 t0source trim0 1k
-Vt1 t1source 0 {bit1*vdd}
-Rt1 t1source trim1 1k
-Vt2 t2source 0 {bit2*vdd}
-Rt2 t2source trim2 1k
+.include ota_bench.sp
 
 * amplifier with its CMFB and bias
 Xbias ibias vbnc vbpc iref vdda 0 bias

@@ -5,32 +5,16 @@
 
 * trim code that the search picks at typical
 .param code=3
+.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)} bit2={floor(code/4)}
 
 * supply, one ammeter a block
 Vvdda vdda 0 {vdd}
 Vota vdda vdda_ota 0
 Vcmfb vdda vdda_cmfb 0
 Vbias vdda vdda_bias 0
-.include bias_line.sp
-iline ibias_reference 0 dc 5u
-xline line_out ibias_reference vdda bias_line
-vline_out line_out ibias 0
 
-* references, and the column sink reference's diode near 0.7 V
-Vvrefp vrefpsource 0 0.85
-Rvrefp vrefpsource vrefp 100
-Vvrefn vrefnsource 0 0.35
-Rvrefn vrefnsource vrefn 100
-Vsink sinksource 0 0.70
-Rsink sinksource iref 10k
-
-* trim pins
-Vt0 t0source 0 {vdd*(code-2*floor(code/2))}
-Rt0 t0source trim0 1k
-Vt1 t1source 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Rt1 t1source trim1 1k
-Vt2 t2source 0 {vdd*floor(code/4)}
-Rt2 t2source trim2 1k
+* bias line, references and trim pins
+.include ota_bench.sp
 
 * amplifier with its CMFB and bias
 Xbias ibias vbnc vbpc iref vdda_bias 0 bias

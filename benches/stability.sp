@@ -21,9 +21,9 @@ Rvrefn vrefnsource vrefn 100
 Vsink sinksource 0 0.70
 Rsink sinksource iref 10k
 
-* amplify phase (amp = 1) or hold (amp = 0), reset and sampling switches open
-.param amp=1
-Vorst orstsource 0 0
+* amplify (amp = 1), hold (amp = 0) or reset (rst = 1), sampling switches open
+.param amp=1 rst=0
+Vorst orstsource 0 {rst*vdd}
 Rorst orstsource orst 1k
 Vsr srsource 0 0
 Rsr srsource sr 1k
@@ -67,30 +67,55 @@ Vinjn outn on dc 0 ac 0
 Iinjp 0 outp dc 0 ac 0
 Iinjn 0 outn dc 0 ac 0
 
-* DC servo through 1 TOhm, which sets outp - outn to the target and the input common mode to vicm
-* Its DM gain of 500 stays below 1e-4 of the loop above 1 MHz, and its CM gain of 1e4 overcomes gate and switch leakage.
+* DC servo through 1 TOhm, which sets outp - outn to the target and the input common mode to the reset's, 0.60 V
+* Its DM gain of 500 stays below 1e-4 of the loop above 1 MHz, and its CM gain of 1e5 overcomes gate and switch leakage,
+* about 50 pA on each input at the fast corner.
+* The reset sets its own point through the feedback gates, so the servo is off there.
 Vtarget target 0 -0.5
-Bservop servop 0 v = 0.7 + 500*(v(target) - v(outp) + v(outn)) + 1e4*(1.4 - v(inp) - v(inn))/2
-Bservon servon 0 v = 0.7 - 500*(v(target) - v(outp) + v(outn)) + 1e4*(1.4 - v(inp) - v(inn))/2
+Bservop servop 0 v = (1 - {rst})*(0.6 + 500*(v(target) - v(outp) + v(outn)) + 1e5*(1.2 - v(inp) - v(inn))/2)
+Bservon servon 0 v = (1 - {rst})*(0.6 - 500*(v(target) - v(outp) + v(outn)) + 1e5*(1.2 - v(inp) - v(inn))/2)
 Rservop servop inp 1T
 Rservon servon inn 1T
+
+* The summing nodes behind the storage caps touch only capacitors and off switches outside reset, so give
+* them vicm through 1 GOhm as their DC point. With 1 TOhm beside the off reset gates the operating point failed
+* to converge at every code; 1 GOhm on 2.3 pF puts its pole near 70 Hz, far below the loop.
+Rsump xcds.sump vicm 1G
+Rsumn xcds.sumn vicm 1G
 
 .control
 set num_threads=1
 set pmdm = 1000
 set pmcm = 1000
 set pmhold = 1000
+set pmreset = 1000
+set pmresetcm = 1000
+set fuhold = 0
+set fureset = 0
 
-* amplify at every code, then hold at code 7
-foreach config 1 0
+* amplify (1) at every code, hold (0) at code 7, reset (2) at every code
+foreach config 1 0 2
   if $config = 1
     set codes = ( 0 1 2 3 4 5 6 7 )
+    set extremes = ( -0.5 0.5 )
     set configname = amplify
-  else
-    set codes = ( 7 )
-    set configname = hold
+    alterparam amp = 1
+    alterparam rst = 0
   end
-  alterparam amp = $config
+  if $config = 0
+    set codes = ( 7 )
+    set extremes = ( -0.5 0.5 )
+    set configname = hold
+    alterparam amp = 0
+    alterparam rst = 0
+  end
+  if $config = 2
+    set codes = ( 0 1 2 3 4 5 6 7 )
+    set extremes = ( 0 )
+    set configname = reset
+    alterparam amp = 0
+    alterparam rst = 1
+  end
   foreach code $codes
     let b0 = $code - 2*floor($code/2)
     let b1 = floor($code/2) - 2*floor($code/4)
@@ -99,14 +124,19 @@ foreach config 1 0
     alterparam bit1 = $&b1
     alterparam bit2 = $&b2
     reset
-    foreach extreme -0.5 0.5
+    foreach extreme $extremes
       alter vtarget dc = $extreme
       op
-      let missp = abs(v(inp) - 0.7)
-      let missn = abs(v(inn) - 0.7)
       let vod = v(outp) - v(outn)
-      if (missp > 5m) | (missn > 5m)
-        echo Error: summing nodes off vicm at code $code, target $extreme: inp $&v(inp) inn $&v(inn) outp - outn $&vod
+      let vicmreset = (v(inp) + v(inn))/2
+      if $config = 2
+        echo reset_input_cm_code{$code}_v = $&vicmreset
+      else
+        let missp = abs(v(inp) - 0.6)
+        let missn = abs(v(inn) - 0.6)
+        if (missp > 5m) | (missn > 5m)
+          echo Error: OTA inputs off the reset common mode at code $code, target $extreme: inp $&v(inp) inn $&v(inn) outp - outn $&vod
+        end
       end
 
       * open-loop DC gain over the output swing and at this extreme
@@ -198,9 +228,28 @@ foreach config 1 0
           if $extreme = 0.5
             echo fu_{$modename}_code{$code}_mhz = $&fumhz
           end
-        else
+        end
+        if $config = 0
           if ($mode = 1) & (pm < $pmhold)
             set pmhold = $&pm
+          end
+          if $mode = 1
+            echo fu_dm_hold_code{$code}_at{$extreme}_mhz = $&fumhz
+            if fumhz > $fuhold
+              set fuhold = $&fumhz
+            end
+          end
+        end
+        if $config = 2
+          if ($mode = 1) & (pm < $pmreset)
+            set pmreset = $&pm
+          end
+          if ($mode = 2) & (pm < $pmresetcm)
+            set pmresetcm = $&pm
+          end
+          echo fu_{$modename}_reset_code{$code}_mhz = $&fumhz
+          if ($mode = 1) & (fumhz > $fureset)
+            set fureset = $&fumhz
           end
         end
 
@@ -221,5 +270,9 @@ end
 echo pm_dm_min_deg = $pmdm
 echo pm_cm_min_deg = $pmcm
 echo pm_hold_deg = $pmhold
+echo pm_reset_min_deg = $pmreset
+echo pm_reset_cm_min_deg = $pmresetcm
+echo fu_hold_mhz = $fuhold
+echo fu_reset_max_mhz = $fureset
 .endc
 .end

@@ -38,7 +38,8 @@ Supply ripple through the column sink
    The reference now has its drain held by a regulated cascode and its mirror cascoded on both sides, and a 9 fF
    capacitor from vdda into the regulation node cancels the current that the mirror's own gate and drain
    capacitance draws at the ripple frequency. With the sink reference replaced by an ideal current source, the
-   error at slow and code 0 moved only from 55.9 uV to 55.1 uV, so the sink is no longer the path.
+   error at slow and code 0 moved only from 55.9 uV to 55.1 uV, so the sink is no longer the path. The
+   cancelling capacitor has since gone; see "Cancelling capacitor without margin".
 
 Operating point of the regulated sink reference
    With a start-up trickle of about 30 nA from a 10 um PMOS, the reference's regulation loop made gmin stepping
@@ -47,6 +48,43 @@ Operating point of the regulated sink reference
    with gmin stepping, and the ripple error at 1.167 MHz moved only from 31.7 uV to 33.0 uV at slow. Taking the
    regulation amplifier's load from the PMOS reference instead removed the zero-current state too, but carried
    that reference's ripple into the loop: 50.4 uV at slow.
+
+Cancelling capacitor without margin
+   The 9 fF capacitor matched the parasitics of the drawn-to-be bias, so it had no margin: at the crossing of ss
+   devices, bcs capacitors, -20 C, 1.14 V and vddpix 3.0 V the psrr bench read 46.2 dB at 1.167 MHz, and 1 fF of
+   stray from vdda onto iref_sink took it to 44.6 dB. The column sink now holds its own gate on a track switch
+   from sr rising to amp rising, so it carries one current through both samples whatever the reference does, and
+   the capacitor is gone. The psrr bench feeds ibias from a plain PMOS mirror on vdda and carries 2 fF of stray
+   from vdda onto iref_sink and onto ibias.
+
+Sink hold ending at sr
+   The first sampled sink tracked while sr was high and held from its falling edge. The column then lagged the
+   new current by about 40 ns at the reset sample, and psrr_offnull read 49.2 dB at slow. The hold now starts on
+   sr's rising edge, 0.8 us before the reset sample, so the column has settled to the held current at both
+   samples.
+
+Held gate without a DC path
+   With the latch free to start either way, the held sink gate had no DC path in the static benches and the
+   operating point failed. The psrr bench starts the latch cleared with .ic, and the static benches (trim, model,
+   noise, colside) tie the sink's sr input low and its amp input high, so that it tracks.
+
+Leak across the track switch
+   An always-on leak device of L = 40 um beside the track switch, meant to give the held gate a DC path, relaxed
+   the held value during the hold, and psrr_offnull fell to 45.1 dB. It was removed.
+
+NMOS track switch at the slow corner
+   An NMOS-only track switch passes nothing above 0.64 V at ss and -20 C, where the sink's gate sits at 0.69 V.
+   The switch is a transmission gate, and its PMOS has its well on iref rather than vdda, so that no junction
+   couples vdda onto the held gate.
+
+Latch left metastable by .nodeset
+   A .nodeset on the hold latch left it at 0.57 V, between its states, in the psrr bench's operating point. The
+   bench sets the latch's flag low with .ic instead. A run of 64 mismatch samples at each of tt, slow and fast,
+   with vdda ramped in 1 us, found the latch powered up cleared and tracking in every sample.
+
+Plain mirror for the sink reference
+   Replacing the regulated cascode of the sink reference by a plain PMOS mirror, once the hold took over the
+   ripple, put the sink current 15% to 41% high over the corners. The regulated cascode stays for the DC current.
 
 Top-plate ripple through the input reset gates
    With the sink repaired, the column still read 55.9 uV of input-referred error at 1.167 MHz at slow and code 0

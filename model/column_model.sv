@@ -21,6 +21,7 @@ module column_model #(
     // Capacitors
     real reset_cap, signal_cap, feedback_cap_plus, feedback_cap_minus;
     real summing_cap_inn, summing_cap_inp, bottom_cap;
+    real storage_cap_inn, storage_cap_inp, gate_cap_inn, gate_cap_inp, gate_share_inn, gate_share_inp;
 
     // References and output stage
     real vicm, vrefp, vrefn, output_common_mode, output_low, output_high;
@@ -37,7 +38,7 @@ module column_model #(
 
     // State
     string parameter_file;
-    real reset_sample, signal_sample;
+    real reset_sample, signal_sample, stored_difference;
     real start_difference, final_difference, difference;
     realtime amplify_start;
 
@@ -78,6 +79,10 @@ module column_model #(
         summing_cap_inn    = parameter_value("summing_cap_inn_ff") * FEMTO;
         summing_cap_inp    = parameter_value("summing_cap_inp_ff") * FEMTO;
         bottom_cap         = parameter_value("bottom_cap_ff") * FEMTO;
+        storage_cap_inn    = parameter_value("storage_cap_inn_ff") * FEMTO;
+        storage_cap_inp    = parameter_value("storage_cap_inp_ff") * FEMTO;
+        gate_cap_inn       = parameter_value("gate_cap_inn_ff") * FEMTO;
+        gate_cap_inp       = parameter_value("gate_cap_inp_ff") * FEMTO;
         vicm               = parameter_value("vicm_v");
         vrefp              = parameter_value("vrefp_v");
         vrefn              = parameter_value("vrefn_v");
@@ -103,6 +108,10 @@ module column_model #(
         end
         if (reset_cap <= 0.0 || signal_cap <= 0.0 || feedback_cap_plus <= 0.0 || feedback_cap_minus <= 0.0)
             $fatal(1, "column_model: the sample and feedback capacitors must be positive");
+        if (storage_cap_inn <= 0.0 || storage_cap_inp <= 0.0 || gate_cap_inn < 0.0 || gate_cap_inp < 0.0)
+            $fatal(1, "column_model: the storage capacitors must be positive and the gate capacitances not negative");
+        gate_share_inn = storage_cap_inn / (storage_cap_inn + gate_cap_inn);
+        gate_share_inp = storage_cap_inp / (storage_cap_inp + gate_cap_inp);
         if (settling_tau <= 0.0 || slew_rate <= 0.0)
             $fatal(1, "column_model: settling_tau_ns and slew_rate_v_per_us must be positive");
         if (output_low >= output_high)
@@ -135,8 +144,18 @@ module column_model #(
                            input_error[code][segment], input_error[code][segment+1]);
     endfunction
 
-    // Balance the charge at inn, inp and the shorted bottom plates for an output difference
-    // The result is the OTA input difference that the capacitors leave at that output.
+    // Store the offset in reset: the OTA in unity feedback holds its inputs apart by its own input error
+    // Its output difference is minus its input difference, and the error depends slightly on that level.
+    function automatic real reset_difference(input int code);
+        real stored;
+        stored = 0.0;
+        repeat (4) stored = input_offset + error_at(code, -stored);
+        return stored;
+    endfunction
+
+    // Balance the charge at the summing nodes and the shorted bottom plates for an output difference
+    // The summing nodes left vicm at the end of reset and the OTA inputs left the stored difference; each input
+    // follows its summing node through the storage capacitor's share. The result is the OTA input difference.
     function automatic real summing_difference(input real level);
         real charge_inn, charge_inp, charge_bottom, voutp, voutn, total_inn, total_inp, vbottom, vinn, vinp;
         charge_inn    = reset_cap * (vicm - reset_sample) + feedback_cap_plus * (vicm - vrefn) + summing_cap_inn * vicm;
@@ -152,7 +171,7 @@ module column_model #(
                   / (reset_cap + signal_cap + bottom_cap - reset_cap * reset_cap / total_inn - signal_cap * signal_cap / total_inp);
         vinn = (charge_inn + feedback_cap_plus * voutp + reset_cap * vbottom) / total_inn;
         vinp = (charge_inp + feedback_cap_minus * voutn + signal_cap * vbottom) / total_inp;
-        return vinp - vinn;
+        return stored_difference + gate_share_inp * (vinp - vicm) - gate_share_inn * (vinn - vicm);
     endfunction
 
     // Find the output difference where the capacitors and the OTA agree, by bisection
@@ -196,6 +215,7 @@ module column_model #(
     always @(negedge ss) signal_sample = sampled(col, 1'b1);
 
     // Hold the dark level while orst is high
+    // The outputs sit at the output common mode in reset; the model shows the dark level they reach when it ends.
     initial begin
         outp = 0.0;
         outn = 0.0;
@@ -203,6 +223,7 @@ module column_model #(
         outp = vrefn;
         outn = vrefp;
         difference = vrefn - vrefp;
+        stored_difference = reset_difference(trim);
     end
 
     always @(posedge orst) begin
@@ -212,6 +233,8 @@ module column_model #(
     end
 
     // Transfer the charge while amp is high, updated every nanosecond
+    always @(negedge orst) stored_difference = reset_difference(trim);
+
     always @(posedge amp) begin
         if (!orst) begin
             start_difference = outp - outn;

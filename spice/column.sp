@@ -3,7 +3,7 @@
 .subckt column col outp outn sr ss amp orst trim0 trim1 trim2 vicm vrefp vrefn ibias vdda vddpix vss
 
 * column sink
-xsink col iref_sink vss colsink
+xsink col iref_sink sr amp vdda vss colsink
 
 * sampling phases to vddpix level
 xshift_sr sr sr_h sr_hb vdda vddpix vss lvlshift

@@ -25,14 +25,16 @@ def test_capacitances_from_currents():
     assert caps["signal_cap_ff"] == pytest.approx(1000, rel=1e-5)
     assert caps["feedback_cap_plus_ff"] == pytest.approx(250, rel=1e-5)
     assert caps["feedback_cap_minus_ff"] == pytest.approx(250, rel=1e-5)
-    assert caps["parasitic_cap_inn_ff"] == pytest.approx(8, abs=0.01)
-    assert caps["parasitic_cap_inp_ff"] == pytest.approx(8, abs=0.01)
+    assert caps["storage_cap_inn_ff"] == pytest.approx(1000, rel=1e-5)
+    assert caps["storage_cap_inp_ff"] == pytest.approx(1000, rel=1e-5)
+    for node in ("sumn", "sump", "inn", "inp"):
+        assert caps[f"parasitic_cap_{node}_ff"] == pytest.approx(8, abs=0.01)
     assert caps["bottom_cap_ff"] == pytest.approx(40, abs=0.01)
 
 
 def test_feedback_current_with_swapped_sign_fails():
     text = (CASES / "model_capacitance.log").read_text()
-    line = next(row for row in text.splitlines() if row.startswith("current_inn_outp"))
+    line = next(row for row in text.splitlines() if row.startswith("current_sumn_outp"))
     with pytest.raises(ModelError, match="feedback_cap_plus_ff"):
         capacitances(text.replace(line, line.replace("= ", "= -")))
 
@@ -74,10 +76,10 @@ def test_servo_off_target_fails():
         open_loop_sweep(text, CODES)
 
 
-def test_summing_nodes_off_vicm_fail():
+def test_summing_nodes_off_the_reset_common_mode_fail():
     text = (CASES / "model_open_loop.log").read_text()
-    text = replace_line(text, "sweep_code2_point3_vcm", "sweep_code2_point3_vcm = 0.71")
-    with pytest.raises(ModelError, match="from vicm at code 2"):
+    text = replace_line(text, "sweep_code2_point3_vcm", "sweep_code2_point3_vcm = 0.61")
+    with pytest.raises(ModelError, match="from the reset common mode at code 2"):
         open_loop_sweep(text, CODES)
 
 
@@ -175,6 +177,17 @@ def test_model_gain_matches_the_closed_form(program):
     for code in CODES:
         gain = 4.0 / (1 + (1000 + 250 + 50) / (250 * (400 + 100 * code)))
         assert gains[code] == pytest.approx(gain, rel=1e-6)
+
+
+def test_model_stores_the_offset_in_reset(program, tmp_path):
+    path = tmp_path / "parameters.txt"
+    path.write_text(replace_line((CASES / "model_ideal_parameters.txt").read_text(), "input_offset_mv",
+                                 "input_offset_mv = 5.0"))
+    dark = float(run_model(program, path, 3, (0, 0, 1)).split("output_code3_swing0 = ")[1].split()[0])
+    ideal = float(run_model(program, CASES / "model_ideal_parameters.txt", 3, (0, 0, 1))
+                  .split("output_code3_swing0 = ")[1].split()[0])
+    # Without the stored offset the dark level would move by the offset times the noise gain, 26 mV.
+    assert dark == pytest.approx(ideal, abs=1e-4)
 
 
 def test_model_clips_an_over_range_line(program):

@@ -31,9 +31,9 @@ def test_open_loop_gain_with_swapped_extremes_fails():
         open_loop_gain_db(text)
 
 
-def test_summing_nodes_off_vicm_fail():
-    with pytest.raises(TrimError, match="from vicm at the high extreme"):
-        open_loop_gain_db((CASES / "open_loop_off_vicm.log").read_text())
+def test_summing_nodes_off_the_reset_common_mode_fail():
+    with pytest.raises(TrimError, match="from the reset common mode at the high extreme"):
+        open_loop_gain_db((CASES / "open_loop_off_reset_cm.log").read_text())
 
 
 def test_search_deck_runs_every_code_at_the_trim_point():

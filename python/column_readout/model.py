@@ -8,7 +8,8 @@ from pathlib import Path
 
 from .results import ResultError, figures
 from .search import CODES, SearchError, column_gain, gain_error_pct, nearest_code
-from .trim import (RESET_LEVEL, SWINGS, TRIM_TEMP, TRIM_VDD, TRIM_VDDPIX, VICM, TrimError, amplifier_blocks,
+from .trim import (RESET_CM, RESET_CM_TOLERANCE_MV, RESET_LEVEL, VICM, SWINGS, TRIM_TEMP, TRIM_VDD, TRIM_VDDPIX,
+                   TrimError, amplifier_blocks,
                    amplify_network, deck_head, gains_of, simulate, summing_servo, transient_deck, trim_bits)
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -28,8 +29,10 @@ SR_US = (0.05, 0.2)
 SIGNAL_US = 0.22
 SS_US = (0.3, 0.45)
 ORST_OFF_US = 0.47
-AMP_US = 0.50
-STOP_US = 0.90
+# Start the step 0.33 us after orst falls. The reset leaves the outputs at their common mode, and in a line's
+# 40 ns hold window they are still on their way to the dark level, which spoils the slew rate read from the step.
+AMP_US = 0.80
+STOP_US = 1.20
 VREFP = 0.85
 VREFN = 0.35
 OUTPUT_TOLERANCE = 1e-4
@@ -45,14 +48,15 @@ def output_points():
 
 
 SWEEP_NAMES = ("vout", "vin", "vcm", "vocm")
-CAP_PINS = ("inn", "inp", "col", "outp", "outn")
+CAP_PINS = ("sumn", "sump", "inn", "inp", "col", "outp", "outn")
 
 
 def capacitance_deck(header, netlist, temp=None, vdd=None, vddpix=None):
-    """Deck that drives inn, inp and col of the CDS block in turn with 1 V of AC and prints the imaginary part of each
-    pin source's current.
+    """Deck that drives the summing nodes, the OTA inputs and col of the CDS block in turn with 1 V of AC and prints
+    the imaginary part of each pin source's current.
 
-    Both sample switches are closed, so each bottom plate is held at the column source; orst and amp are open.
+    The summing nodes are inner nets of the block, behind the storage capacitors, and are driven by name. Both
+    sample switches are closed, so each bottom plate is held at the column source; orst and amp are open.
     """
     lines = deck_head("capacitances of the CDS block", header, netlist, temp, vdd, vddpix) + [
         f"vcol col 0 dc {SAMPLE_LEVEL} ac 0",
@@ -63,15 +67,17 @@ def capacitance_deck(header, netlist, temp=None, vdd=None, vddpix=None):
         "vsa sa 0 0",
         "vsab sab 0 {vddpix}",
         "vorst orst 0 0",
-        f"vinp inp 0 dc {VICM} ac 0",
-        f"vinn inn 0 dc {VICM} ac 0",
+        f"vsumn xcds.sumn 0 dc {VICM} ac 0",
+        f"vsump xcds.sump 0 dc {VICM} ac 0",
+        f"vinp inp 0 dc {RESET_CM} ac 0",
+        f"vinn inn 0 dc {RESET_CM} ac 0",
         "voutp outp 0 dc 0.6 ac 0",
         "voutn outn 0 dc 0.6 ac 0",
         "xcds col sr srb ss ssb sa sab orst inp inn outp outn vicm vrefp vrefn vdda vddpix 0 cds",
         ".control",
         "set num_threads=1",
     ]
-    for pin in ("inn", "inp", "col"):
+    for pin in ("sumn", "sump", "inn", "inp", "col"):
         lines += [
             f"alter v{pin} acmag = 1",
             f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
@@ -94,8 +100,8 @@ def input_cap_deck(header, netlist, code, temp=None, vdd=None, vddpix=None):
     lines = deck_head("OTA input capacitance", header, netlist, temp, vdd, vddpix) + [
         f"vcol col 0 {RESET_LEVEL}",
         *trim_bits(code),
-        f"vinp inp 0 dc {VICM} ac 0.5 0",
-        f"vinn inn 0 dc {VICM} ac 0.5 180",
+        f"vinp inp 0 dc {RESET_CM} ac 0.5 0",
+        f"vinn inn 0 dc {RESET_CM} ac 0.5 180",
         "voutp outp 0 0.6",
         "voutn outn 0 0.6",
         *amplifier_blocks(),
@@ -150,13 +156,13 @@ def sample_error_deck(header, netlist, temp=None, vdd=None, vddpix=None):
         "rss ss_source ss 1k",
         "vamp amp 0 0",
         "vorst orst 0 1.2",
-        "voutp outp 0 0.35",
-        "voutn outn 0 0.85",
+        "voutp outp 0 0.6",
+        "voutn outn 0 0.6",
         "xshift_sr sr sr_h sr_hb vdda vddpix 0 lvlshift",
         "xshift_ss ss ss_h ss_hb vdda vddpix 0 lvlshift",
         "xshift_sa amp sa_h sa_hb vdda vddpix 0 lvlshift",
         "xcds col sr_h sr_hb ss_h ss_hb sa_h sa_hb orst inp inn outp outn vicm vrefp vrefn vdda vddpix 0 cds",
-        "xsink col iref_sink 0 colsink",
+        "xsink col iref_sink 0 vdda vdda 0 colsink",
         "xbias ibias vbnc vbpc iref_sink vdda 0 bias",
         ".control",
         "set num_threads=1",
@@ -172,7 +178,7 @@ def sample_error_deck(header, netlist, temp=None, vdd=None, vddpix=None):
 def open_loop_sweep_deck(header, netlist, codes, temp=None, vdd=None, vddpix=None):
     """Deck for the OTA's input difference against its output difference at each code, from the summing-node servo.
 
-    The servo of trim.summing_servo sets outp - outn to the target through 1 TOhm at each summing node. The target
+    The servo of trim.summing_servo sets outp - outn to the target through 1 TOhm at each OTA input. The target
     is swept in steps over the output range, never in one jump, so that each operating point starts from the one
     before it. The sweep starts at the low end because the balanced point converges slowest from scratch.
     """
@@ -207,8 +213,8 @@ def limits_deck(header, netlist, temp=None, vdd=None, vddpix=None):
         *amplify_network(),
         *trim_bits(0),
         f"vdrive drive 0 {LIMIT_DRIVE}",
-        f"binp inp 0 v = {VICM} + v(drive)/2",
-        f"binn inn 0 v = {VICM} - v(drive)/2",
+        f"binp inp 0 v = {RESET_CM} + v(drive)/2",
+        f"binn inn 0 v = {RESET_CM} - v(drive)/2",
         ".control",
         "set num_threads=1",
         "op",
@@ -227,7 +233,8 @@ def limits_deck(header, netlist, temp=None, vdd=None, vddpix=None):
 def step_deck(header, netlist, code, temp=None, vdd=None, vddpix=None):
     """Deck for the amplify-phase step: one sample pair of a full-scale swing, then amp, with 1 pF on each output.
 
-    The switch pins are driven at the vddpix level from 0-to-1 waveforms; orst at 1.2 V. The time constant comes from
+    The switch pins are driven at the vddpix level from 0-to-1 waveforms; orst at 1.2 V. The outputs reach the dark
+    level in the hold between orst and amp, so the step starts there. The time constant comes from
     the last crossings of 10 % and 1 % of the step's error, the slew rate from the output's travel between 25 % and
     50 % of the step, where the output still slews.
     """
@@ -264,8 +271,9 @@ def step_deck(header, netlist, code, temp=None, vdd=None, vddpix=None):
         f"meas tran step_final find out at={STOP_US - 0.01:.2f}u",
         "let travel = (out - step_start)/(step_final - step_start)",
         "let error = abs(out - step_final)/abs(step_final - step_start)",
-        "meas tran step_t25 when travel=0.25 rise=1",
-        "meas tran step_t50 when travel=0.5 rise=1",
+        # Look for the crossings from amp on, because the reset's common mode lies near half the travel.
+        f"meas tran step_t25 when travel=0.25 rise=1 from={AMP_US:.2f}u",
+        f"meas tran step_t50 when travel=0.5 rise=1 from={AMP_US:.2f}u",
         "meas tran step_t10 when error=0.1 fall=last",
         "meas tran step_t1 when error=0.01 fall=last",
         ".endc",
@@ -275,12 +283,13 @@ def step_deck(header, netlist, code, temp=None, vdd=None, vddpix=None):
 
 
 def capacitances(text):
-    """Capacitances in fF from the CDS block's AC log: samples, feedback, summing-node and bottom-plate parasitics.
+    """Capacitances in fF from the CDS block's AC log: samples, feedback, storage, summing-node, OTA-input-node and
+    bottom-plate parasitics.
 
     A source's current i(v) flows from its node through the source, so a held pin's current is +omega C times the
     drive and the driven pin's own current is -omega times all that it sees.
     """
-    names = [f"current_{driven}_{held}" for driven in ("inn", "inp", "col") for held in CAP_PINS]
+    names = [f"current_{driven}_{held}" for driven in ("sumn", "sump", "inn", "inp", "col") for held in CAP_PINS]
     values = figures(text, names + ["ac_frequency"])
     omega = 2 * math.pi * values["ac_frequency"]
     if omega <= 0:
@@ -290,18 +299,25 @@ def capacitances(text):
         return values[name] / omega * 1e15
 
     caps = {
-        "reset_cap_ff": cap_ff("current_inn_col"),
-        "signal_cap_ff": cap_ff("current_inp_col"),
-        "feedback_cap_plus_ff": cap_ff("current_inn_outp"),
-        "feedback_cap_minus_ff": cap_ff("current_inp_outn"),
+        "reset_cap_ff": cap_ff("current_sumn_col"),
+        "signal_cap_ff": cap_ff("current_sump_col"),
+        "feedback_cap_plus_ff": cap_ff("current_sumn_outp"),
+        "feedback_cap_minus_ff": cap_ff("current_sump_outn"),
+        "storage_cap_inn_ff": cap_ff("current_sumn_inn"),
+        "storage_cap_inp_ff": cap_ff("current_sump_inp"),
     }
     for name, value in caps.items():
         if value <= 0:
             raise ModelError(f"{name} comes out as {value:.6g} fF; a held pin's current must lead the drive")
-    caps["parasitic_cap_inn_ff"] = -cap_ff("current_inn_inn") - caps["reset_cap_ff"] - caps["feedback_cap_plus_ff"]
-    caps["parasitic_cap_inp_ff"] = -cap_ff("current_inp_inp") - caps["signal_cap_ff"] - caps["feedback_cap_minus_ff"]
+    caps["parasitic_cap_sumn_ff"] = (-cap_ff("current_sumn_sumn") - caps["reset_cap_ff"] - caps["feedback_cap_plus_ff"]
+                                     - caps["storage_cap_inn_ff"])
+    caps["parasitic_cap_sump_ff"] = (-cap_ff("current_sump_sump") - caps["signal_cap_ff"] - caps["feedback_cap_minus_ff"]
+                                     - caps["storage_cap_inp_ff"])
+    caps["parasitic_cap_inn_ff"] = -cap_ff("current_inn_inn") - caps["storage_cap_inn_ff"]
+    caps["parasitic_cap_inp_ff"] = -cap_ff("current_inp_inp") - caps["storage_cap_inp_ff"]
     caps["bottom_cap_ff"] = -cap_ff("current_col_col") - caps["reset_cap_ff"] - caps["signal_cap_ff"]
-    for name in ("parasitic_cap_inn_ff", "parasitic_cap_inp_ff", "bottom_cap_ff"):
+    for name in ("parasitic_cap_sumn_ff", "parasitic_cap_sump_ff", "parasitic_cap_inn_ff", "parasitic_cap_inp_ff",
+                 "bottom_cap_ff"):
         if caps[name] < 0:
             raise ModelError(f"{name} comes out as {caps[name]:.3f} fF: the driven pin sees less than the capacitors on it")
     return caps
@@ -350,8 +366,9 @@ def open_loop_sweep(text, codes):
             out, vin, vcm = values[f"{prefix}_vout"], values[f"{prefix}_vin"], values[f"{prefix}_vcm"]
             if abs(out - target) > OUTPUT_TOLERANCE:
                 raise ModelError(f"the servo left outp - outn at {out} V for a target of {target} V at code {code}")
-            if abs(vcm - VICM) * 1e3 > 5.0:
-                raise ModelError(f"the summing nodes sit {abs(vcm - VICM) * 1e3:.1f} mV from vicm at code {code}, "
+            if abs(vcm - RESET_CM) * 1e3 > RESET_CM_TOLERANCE_MV:
+                raise ModelError(f"the OTA inputs sit {abs(vcm - RESET_CM) * 1e3:.1f} mV from the reset common mode "
+                                 f"at code {code}, "
                                  f"output {target} V, so the amplifier is not in its amplify state")
             if point and vin <= row[-1]:
                 raise ModelError(f"the input difference does not rise with the output at code {code}, output {target} V")
@@ -407,8 +424,13 @@ def block_parameters(header, netlist, folder, label, temp=None, vdd=None, vddpix
     offset = sum(errors[code][middle] for code in CODES) / len(CODES)
     parameters = dict(caps)
     parameters.update(inputs)
-    parameters["summing_cap_inn_ff"] = caps["parasitic_cap_inn_ff"] + inputs["ota_input_cap_inn_ff"]
-    parameters["summing_cap_inp_ff"] = caps["parasitic_cap_inp_ff"] + inputs["ota_input_cap_inp_ff"]
+    # Each OTA input node hangs on its summing node through the storage capacitor, which the summing node sees in
+    # series with everything else on the input node.
+    for side, summing in (("inn", "sumn"), ("inp", "sump")):
+        gate = caps[f"parasitic_cap_{side}_ff"] + inputs[f"ota_input_cap_{side}_ff"]
+        storage = caps[f"storage_cap_{side}_ff"]
+        parameters[f"gate_cap_{side}_ff"] = gate
+        parameters[f"summing_cap_{side}_ff"] = caps[f"parasitic_cap_{summing}_ff"] + storage * gate / (storage + gate)
     parameters.update({
         "vicm_v": VICM,
         "vrefp_v": VREFP,
@@ -549,8 +571,9 @@ def main():
 
 
 PRINTED = [
-    "reset_cap_ff", "signal_cap_ff", "feedback_cap_plus_ff", "feedback_cap_minus_ff", "parasitic_cap_inn_ff",
-    "parasitic_cap_inp_ff", "ota_input_cap_inn_ff", "ota_input_cap_inp_ff", "summing_cap_inn_ff", "summing_cap_inp_ff",
+    "reset_cap_ff", "signal_cap_ff", "feedback_cap_plus_ff", "feedback_cap_minus_ff", "storage_cap_inn_ff",
+    "storage_cap_inp_ff", "parasitic_cap_sumn_ff", "parasitic_cap_sump_ff", "parasitic_cap_inn_ff",
+    "parasitic_cap_inp_ff", "gate_cap_inn_ff", "gate_cap_inp_ff", "ota_input_cap_inn_ff", "ota_input_cap_inp_ff", "summing_cap_inn_ff", "summing_cap_inp_ff",
     "bottom_cap_ff", "output_common_mode_v", "output_low_v", "output_high_v", "input_offset_mv", "settling_tau_ns",
     "slew_rate_v_per_us", *(f"open_loop_gain_code{code}_db" for code in CODES),
 ]

@@ -18,7 +18,8 @@ RESET_LEVEL = 1.45
 SWINGS = (0.025, 0.225)
 CYCLE_US = 5.0
 VICM = 0.70
-VICM_TOLERANCE_MV = 5.0
+RESET_CM = 0.60
+RESET_CM_TOLERANCE_MV = 5.0
 
 
 SUPPLIES = [
@@ -121,7 +122,7 @@ def amplifier_blocks():
         "xota inp inn outp outn trim0 trim1 trim2 ibias vbnc vbpc vcmfb vdda 0 ota",
         "xcmfb outp outn vrefp vrefn vcmfb ibias vdda 0 cmfb",
         "xbias ibias vbnc vbpc iref_sink vdda 0 bias",
-        "xsink col iref_sink 0 colsink",
+        "xsink col iref_sink 0 vdda vdda 0 colsink",
     ]
 
 
@@ -137,19 +138,24 @@ def amplify_network():
         "vssb ssb 0 {vddpix}",
         "vorst orst 0 0",
         "xcds col sr srb ss ssb sa sab orst inp inn outp outn vicm vrefp vrefn vdda vddpix 0 cds",
+        # The summing nodes touch only capacitors and off switches here; vicm through 1 GOhm is their DC point.
+        # With 1 TOhm beside the off reset gates the operating point did not converge.
+        "rsump xcds.sump vicm 1e9",
+        "rsumn xcds.sumn vicm 1e9",
         *amplifier_blocks(),
     ]
 
 
 def summing_servo(target):
-    """Bench-only servo that sets outp - outn to v(target) and the input common mode to vicm.
+    """Bench-only servo that sets outp - outn to v(target) and the OTA's input common mode to the reset's.
 
-    It drives each summing node through 1 TOhm, far above every impedance that matters.
+    The reset leaves the OTA inputs at the output common mode that the CMFB sets, RESET_CM. The servo drives each
+    input through 1 TOhm, far above every impedance that matters.
     """
     return [
         f"vtarget target 0 {target:g}",
-        "bservop servop 0 v = 0.7 + 5e4*(v(target) - v(outp) + v(outn)) + 1e5*(1.4 - v(inp) - v(inn))/2",
-        "bservon servon 0 v = 0.7 - 5e4*(v(target) - v(outp) + v(outn)) + 1e5*(1.4 - v(inp) - v(inn))/2",
+        f"bservop servop 0 v = {RESET_CM:g} + 5e4*(v(target) - v(outp) + v(outn)) + 1e5*({2 * RESET_CM:g} - v(inp) - v(inn))/2",
+        f"bservon servon 0 v = {RESET_CM:g} - 5e4*(v(target) - v(outp) + v(outn)) + 1e5*({2 * RESET_CM:g} - v(inp) - v(inn))/2",
         "rservop servop inp 1e12",
         "rservon servon inn 1e12",
     ]
@@ -209,9 +215,10 @@ def gains_of(text, codes):
 def open_loop_gain_db(text):
     values = figures(text, ["open_low_out", "open_high_out", "open_low_in", "open_high_in", "open_low_cm", "open_high_cm"])
     for side in ("low", "high"):
-        miss = abs(values[f"open_{side}_cm"] - VICM) * 1e3
-        if miss > VICM_TOLERANCE_MV:
-            raise TrimError(f"the summing nodes sit {miss:.1f} mV from vicm at the {side} extreme, so the amplifier is not in its amplify state")
+        miss = abs(values[f"open_{side}_cm"] - RESET_CM) * 1e3
+        if miss > RESET_CM_TOLERANCE_MV:
+            raise TrimError(f"the OTA inputs sit {miss:.1f} mV from the reset common mode at the {side} extreme, "
+                            "so the amplifier is not in its amplify state")
     step_in = values["open_high_in"] - values["open_low_in"]
     step_out = values["open_high_out"] - values["open_low_out"]
     if step_in == 0 or step_out / step_in <= 0:

@@ -106,7 +106,7 @@ the ihp-sg13g2 kit under `$PDK_ROOT` and the sign-off command `signoff`. Two com
 | command | what it does |
 |---|---|
 | `make install column` | installs the packages, builds the tables and the sequencer, and runs the whole column at typical; the line `column tt:` prints its gain |
-| `make install check` | installs the packages, builds everything, and runs the tests: pytest, then `signoff run` on each configuration in `signoff/`, then prints the open items |
+| `make install check` | installs the packages, builds everything, and runs the tests: pytest, then `signoff run` on every configuration in `signoff/`, side by side, then prints the open items |
 
 While you work on one bench, run it at one corner, for example
 `signoff sim signoff/column.toml settle --corner tt`.
@@ -126,7 +126,7 @@ Each configuration also plants a fault in a copy of the project and checks that 
 
 | fault | slip | caught by |
 |---|---|---|
-| `tests/faults/sink_cancel_cap_to_vss.patch` | the sink reference's cancelling capacitor returns to vss | the row psrr_offnull |
+| `tests/faults/sink_track_switch_on_flagb.patch` | the column sink's track switch PMOS takes its gate from the hold latch's other output, so the sink tracks its reference through both samples | the row psrr_offnull |
 | `tests/faults/ota_input_gate_swapped.patch` | one input-pair finger's gate strapped to the other input in the layout script | LVS |
 | `tests/faults/feedback_cap_small.patch` | both feedback capacitors drawn 2% small | the row trim_on_model |
 | `tests/faults/amp_one_clock_early.patch` | amp rises one clock before orst falls | the row sequencer_bench |
@@ -186,7 +186,9 @@ before orst rises and resets the outputs, so that a next stage samples while the
 
 ## Packages
 
-Python uses numpy, scipy, pytest, gdstk and matplotlib from the package registry. The sequencer's flow uses
+Python uses numpy, scipy, pytest, gdstk and matplotlib from the package registry. `make install` puts them in a
+virtual environment under `build/venv`, because a system Python may be externally managed and refuse pip, and
+the Makefile and the sign-off configurations run the project's Python from there. The sequencer's flow uses
 OpenROAD-flow-scripts, OpenROAD and Yosys as the machine has them, under `$FLOW_HOME`.
 
 ## References
