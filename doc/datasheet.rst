@@ -10,7 +10,8 @@ The amplifier is a fully differential symmetrical OTA. A cross-coupled PMOS pair
 nodes cancels a fraction k = gm23/gm3 of the mirror conductance, which raises the transconductance, and with it the
 DC gain, by 1/(1 - k). A 3-bit segment array on that pair sets k from 0.40 at code 0 to 0.75 at code 7 in steps of
 0.05, and this code is the production trim of the column gain. The OTA is compensated by its load and has no Miller
-capacitor. The technique follows section II of G. Ferri, V. Stornelli and A. Celeste, "Integrated Rail-to-Rail
+capacitor. During each line's reset the OTA stores its own input offset on two storage capacitors in series with
+its inputs, so the offset does not reach the output. The technique follows section II of G. Ferri, V. Stornelli and A. Celeste, "Integrated Rail-to-Rail
 Low-Voltage Low-Power Enhanced DC-Gain Fully Differential Operational Transconductance Amplifier", ETRI Journal,
 vol. 29, no. 6, 2007.
 
@@ -44,11 +45,15 @@ pin                    kind         level               use
 =====================  ===========  ==================  ======================================================
 col                    analog in    0.25 to 2.0 V       column line
 outp, outn             analog out   0.30 to 0.90 V      to the next stage, 1 pF each; valid from 6.20 us to
-                                                        7.80 us of the line
+                                                        7.80 us of the line; both near 0.60 V while orst is
+                                                        high
 sr, ss, amp, orst      1.2 V logic  phases              sample reset, sample signal, amplify, OTA reset
 trim0, trim1, trim2    1.2 V logic  static              gain trim code, trim2 the most significant bit
-vicm                   reference    0.70 V              OTA input common mode during reset
-vrefp, vrefn           reference    0.85 V, 0.35 V      outn and outp during reset (the dark level)
+vicm                   reference    0.70 V              summing nodes, the sampling capacitors' top plates,
+                                                        during reset; 0.3 to 0.9 uA into the start-up pulls
+vrefp, vrefn           reference    0.85 V, 0.35 V      feedback capacitors' output plates during reset (the
+                                                        dark level); their midpoint sets the output common
+                                                        mode
 ibias                  bias in      5 uA into the pin   all mirrors
 vdda                   supply       1.14 to 1.26 V      OTA, CMFB, bias, lv gates
 vddpix                 supply       3.0 to 3.6 V        hv switches, level shifters, column current through
@@ -95,6 +100,72 @@ after orst opens, and orst closes one clock before amp opens, so the OTA never s
 bottom plates for more than one clock. ``out_valid`` falls one clock before orst rises and resets the outputs, so
 your next stage must sample while ``out_valid`` is high.
 
+Reset and offset storage
+------------------------
+
+While orst is high, the OTA sits in unity feedback at the trimmed code, outp on inn and outn on inp, with a
+0.73 pF capacitor switched between its outputs so that this loop crosses over no higher than the hold window's.
+Its inputs then hold its own input error on two 1 pF storage capacitors, whose far plates, the summing nodes,
+sit at vicm together with the sampling capacitors' top plates. The feedback capacitors' output plates sit at
+vrefn and vrefp. When orst falls, the gates open in stages: the summing-node gates first, the feedback gates two
+and three stages later, the dark-level and load gates after four and five, and six stages later the feedback
+capacitors join the outputs. In amplify the storage capacitors put the stored error back in series with the
+inputs, so the transfer cancels it; what remains is the mismatch of the feedback gates' injection and of the
+storage capacitors.
+
+Because the reset runs at the trimmed code, set the trim code before the first line and leave it. The outputs
+sit near 0.60 V, the output common mode, while orst is high, and reach the dark level, -0.5 V differential,
+only after orst falls, during the hold window and into amp.
+
+Column sink
+-----------
+
+The column sink holds its own gate from sr rising to amp rising and tracks its reference at all other times, so
+it carries one current through both samples, and ripple that its reference picks up from vdda or from the bias
+input cancels in the difference. A latch set by sr and cleared by amp makes the hold; it powers up cleared, so
+the sink tracks, and the first line needs no extra phase.
+
+Bias input
+----------
+
+Feed ibias from its own output of the chip's bias mirror; do not share one line among columns. The weakest source
+that the macro accepts is one output of a plain, uncascoded sg13_lv_pmos mirror on vdda with L = 1 um (W = 5 um at
+5 uA), which is the source of every bench (``benches/bias_line.sp``). Such an output carries 2.5 nA of ripple at
+1 MHz for 10 mV of ripple on vdda at tt, 3.3 nA at slow and 1.9 nA at fast (an AC run of that mirror into the
+macro's bias block, schematic). A source with less ripple, or a cascoded one, is better.
+
+References
+----------
+
+The macro does not reject ripple or noise on its references. vrefp - vrefn is stored on the feedback capacitors as
+the dark level once a line, and vicm is sampled on both sampling capacitors' top plates, at the reset sample and
+at the signal sample 3.0 us later. The references are shared by every column, so their ripple and noise are the
+same on every column of a line and show as row banding, not as random noise. The psrr bench prints their
+input-referred errors as figures of their own, with no row:
+
+=================================  ===============================  =====================================
+reference ripple, 10 mV            input-referred error             figure of the psrr bench
+=================================  ===============================  =====================================
+vrefp - vrefn, 1 MHz               2.44 to 2.45 mV (12.2 dB)        reference_error_uv, reference_db
+vicm, 1.167 MHz                    18.6 to 19.0 mV (-5.4 to -5.6    vicm_error_uv, vicm_db
+                                   dB)
+=================================  ===============================  =====================================
+
+The figures are alike at tt, slow and fast (``.ci/run`` of commit d4d469d, OTA and CMFB extracted). The error of
+vrefp - vrefn is a quarter of its ripple, because it is sampled once and divided by the gain. The error of vicm is
+the difference of its two samples, 3.0 us apart, which at 1.167 MHz, the comb's peak, is about twice the ripple.
+
+For the 46 dB rows, 10 mV of vdda ripple may leave 50 uV at the input. The macro's own worst figure at 1.167 MHz
+leaves 32.7 uV (slow, code 0), so 17 uV remain for the references. Keep the ripple of vrefp - vrefn under 70 uV
+peak and that of vicm under 9 uV peak, each taken alone; with no ripple on vdda, 200 uV and 26 uV.
+
+For the noise row, 600 uV rms at the column, the macro's own estimate is 578 uV at tt and 595 uV at fast, so
+160 uV and 77 uV rms remain. Noise of vrefp - vrefn reaches the input at a quarter of its rms, and white noise of
+vicm at about 1.4 times its rms, because its two samples are independent. At fast, keep the sampled noise of
+vrefp - vrefn under 300 uV rms, or that of vicm under 54 uV rms, each taken alone, in the band that the reset and
+summing-node gates pass, tens of MHz. These limits are worked out from the figures above; no bench runs noise on
+the references.
+
 Over-range input
 ----------------
 
@@ -103,8 +174,8 @@ clamp. A line at twice full scale takes outp and outn to the rails, about 0 V an
 the first landing that the design review records (document "Design review", section "Review of the first
 landing", finding T4). Your next stage must accept these levels on its inputs. orst resets the outputs at the end
 of every line, so the next line is not disturbed: in the column bench the line after a 2x over-range line reads the
-same level as the line before it within 0.054 mV at tt and 0.079 mV at fast, the worst corner (first_error_mv,
-OTA and CMFB extracted).
+same level as the line before it within 0.026 mV at tt and 0.031 mV at fast, the worst corner (first_error_mv,
+OTA and CMFB extracted, ``.ci/run`` of commit d4d469d).
 
 Trim
 ----
@@ -143,18 +214,21 @@ temperature extremes. It records the result in the trim sweep record, ``doc/trim
 .. figure:: trim_gain.png
 
    Column gain against trim code at 27 C and 1.20 V, from the trim bench of ``signoff run
-   signoff/column.toml`` on commit 788e32e, OTA and CMFB extracted, other blocks schematic. The lines at 3.97 and
+   signoff/column.toml`` in ``.ci/run`` of commit d4d469d, OTA and CMFB extracted, other blocks schematic. The lines at 3.97 and
    4.03 are the limits of the gain error. Drawn by ``scripts/plot_trim.py``.
 
-At 27 C and 1.20 V the search picks code 3 at tt, 2 at slow and 5 at fast.
+At 27 C and 1.20 V the search picks code 4 at tt, 3 at slow and 6 at fast.
 
 Real-number model
 -----------------
 
 ``model/column_model.sv`` is a real-number SystemVerilog model of the macro for your system simulations. It
-samples ``col`` on CR and CS when sr and ss fall, holds the dark level while orst is high, and moves the charge
-onto Cf+ and Cf- when amp closes, through an OTA whose input error is a table against its output level at each
-trim code. The outputs settle as a slew-limited first-order step and clip at the output limits.
+samples ``col`` on CR and CS when sr and ss fall, stores the OTA's input error at the trim code when orst falls,
+and moves the charge onto Cf+ and Cf- when amp closes, through an OTA whose input error is a table against its
+output level at each trim code; the stored error is subtracted through the storage capacitors' share of each
+input. The outputs settle as a slew-limited first-order step and clip at the output limits. While orst is high
+the model shows the dark level on its outputs, where the circuit holds both outputs near 0.60 V; read the outputs
+only while out_valid is high.
 
 ==========  ============  ==================================================
 port        type          use
@@ -186,15 +260,12 @@ come from ``make model-records``.
 Results
 -------
 
-Every figure below comes from ``signoff run signoff/column.toml`` or ``signoff run signoff/ota.toml`` on commit
-788e32e, whose circuits this release keeps, except the rows of the model, the sequencer and its flow. The model
-rows come from ``signoff sim signoff/column.toml model`` at tt, slow and fast (``make model-records``), and the
-sequencer and flow rows from ``signoff sim signoff/column.toml sequencer`` and ``signoff sim signoff/column.toml
-flow``. In every bench the OTA and CMFB are simulated from their extracted layouts (``layout/ota.py``, extracted
-by Magic with capacitance only) and every other block from its schematic with estimated wire loads. The sequencer
-runs as its RTL in Icarus Verilog inside the column bench. The worst figure is taken over the corners tt, slow and
-fast, and the column Corner names where it lies. Rows marked (own) are the project's own, and rows marked
-(stretch) gate nothing.
+Every figure below comes from one run, ``.ci/run`` on a clean clone of commit d4d469d, which ran ``signoff run
+signoff/column.toml`` and ``signoff run signoff/ota.toml``; both read SIGNOFF PASS. In every bench the OTA and
+CMFB are simulated from their extracted layouts (``layout/ota.py``, extracted by Magic with capacitance only) and
+every other block from its schematic with estimated wire loads. The sequencer runs as its RTL in Icarus Verilog
+inside the column bench. The worst figure is taken over the corners tt, slow and fast, and the column Corner names
+where it lies. Rows marked (own) are the project's own, and rows marked (stretch) gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -208,31 +279,31 @@ fast, and the column Corner names where it lies. Rows marked (own) are the proje
      - Source
    * - column gain, whole column at typical, code 4
      - 3.90 to 4.10
-     - 4.003
+     - 3.999
      - tt
      - column
      - extracted
    * - column gain, whole column, code 4
      - 3.80 to 4.20
-     - 3.952
+     - 3.977
      - fast
      - column
      - extracted
    * - first line after power-up, and the line after a 2x over-range line, against the same level later
      - at most 1 mV
-     - 0.079 mV
+     - 0.031 mV
      - fast
      - column
      - extracted
    * - open-loop differential DC gain at the trimmed code
      - at least 50 dB
-     - 52.6 dB
+     - 53.8 dB
      - fast
      - trim
      - extracted
    * - column gain error after trim
      - within 0.75%
-     - -0.30%
+     - -0.295%
      - fast
      - trim
      - extracted
@@ -244,49 +315,49 @@ fast, and the column Corner names where it lies. Rows marked (own) are the proje
      - extracted
    * - phase margin, differential, amplify phase, smallest over codes
      - at least 55 deg
-     - 74.8 deg
+     - 76.4 deg
      - slow
      - stability
      - extracted
    * - phase margin, common mode, amplify phase, smallest over codes
      - at least 55 deg
-     - 74.5 deg
+     - 75.0 deg
      - fast
      - stability
      - extracted
    * - settling to 0.1% of a 1 V step into 1 pF, slowest code
      - at most 1000 ns
-     - 309 ns
+     - 332 ns
      - slow
      - settle
      - extracted
    * - input-referred rejection of 1 MHz ripple on vdda, whole sampling cycles
      - at least 46 dB
-     - 56.4 dB
+     - 51.9 dB
      - slow
      - psrr
      - extracted
    * - the same over 16 mismatch samples
      - at least 46 dB
-     - 53.4 dB
-     - tt, sample 7
+     - 52.1 dB
+     - tt, sample 3
      - psrr
      - extracted
    * - power, both supplies and the bias input
      - at most 160 uW
-     - 69.3 uW
+     - 69.1 uW
      - tt
      - column
      - extracted
    * - model column gain against the transistor column's at the same code
      - at most 0.3%
-     - 0.013%
-     - fast
+     - 0.016%
+     - slow
      - model
      - model
    * - gain error after the trim search run on the model
      - within 0.75%
-     - -0.289%
+     - -0.300%
      - fast
      - model
      - model
@@ -320,63 +391,75 @@ fast, and the column Corner names where it lies. Rows marked (own) are the proje
      - fast
      - flow
      - routed
-   * - noise referred to the column line, a .noise estimate (stretch)
+   * - noise referred to the column line, a .noise estimate with the reset's stored noise (stretch)
      - at most 600 uV
-     - 285 uV
+     - 595 uV
      - fast
      - noise
      - extracted
    * - output offset sigma, untrimmed, 16 samples (stretch)
      - at most 3 mV
-     - 13.2 mV, unmet
+     - 0.526 mV
      - tt
      - offset
      - extracted
    * - gain error after trim at 85 C and 1.14 V (own)
      - within 0.75%
-     - -0.38%
+     - -0.383%
      - fast
      - trim
      - extracted
    * - DC gain at the trimmed code at 85 C and 1.14 V (own)
      - at least 50 dB
-     - 51.96 dB
+     - 52.95 dB
      - tt
      - trim
      - extracted
    * - output common-mode excursion during the step, every code (own)
      - at most 50 mV
-     - 39.8 mV
+     - 36.3 mV
      - slow
      - settle
      - extracted
    * - differential phase margin in the one-clock hold windows, code 7 (own)
      - at least 45 deg
-     - 47.2 deg
-     - tt
+     - 50.2 deg
+     - slow
      - stability
+     - extracted
+   * - differential phase margin of the offset-storing reset, smallest over codes (own)
+     - at least 45 deg
+     - 59.5 deg
+     - fast
+     - stability
+     - extracted
+   * - reset settled before the next reset sample, from amp's end (own)
+     - at most 2160 ns
+     - 1631 ns
+     - slow
+     - settle
      - extracted
    * - loop gain at code 7, geometric mean of both sides, 16 samples (own)
      - at most 0.9
-     - 0.779
-     - tt, sample 2
+     - 0.786
+     - tt, sample 10
      - loopgain
      - extracted
    * - rejection of ripple at 1.167 MHz, the CDS comb's peak (own)
      - at least 46 dB
-     - 49.4 dB
+     - 49.7 dB
      - slow
      - psrr
      - extracted
    * - OTA open-loop DC gain at code 7, OTA alone (own, ``signoff/ota.toml``)
      - at least 50 dB
-     - 54.8 dB
+     - 54.9 dB
      - fast
      - core
      - extracted
    * - CMFB common-mode loop phase margin, CMFB alone (own, ``signoff/ota.toml``)
      - at least 55 deg
-     - 75.9 deg
+     - 76.0 deg
      - fast
      - core
      - extracted
@@ -385,7 +468,15 @@ In the Source column, extracted means the OTA and CMFB from their extracted layo
 their schematics. Model means the real-number model with parameters from block runs of those netlists at the
 same corner, compared with the transistor column at the code that the search on the model picks. RTL means the
 sequencer's SystemVerilog in Icarus, and routed means the sequencer's layout from the kit's OpenROAD flow, timed
-with its extracted parasitics at the kit's slow and fast standard-cell corners. The noise figure is an estimate from ``.noise``, because ngspice has no periodic noise analysis.
+with its extracted parasitics at the kit's slow and fast standard-cell corners. The noise figure is an estimate from
+``.noise``, because ngspice has no periodic noise analysis. It adds in power the noise sampled with each of the two
+pixel levels, the noise that the offset-storing reset leaves on the storage capacitors and the feedback
+capacitors' plates, and the amplify phase's noise, each taken from its own configuration. At fast these are
+189 uV each sample, 503 uV and 172 uV; the reset's share dominates.
+
+The offset row's figure is the sigma at code 7; at code 0 the same 16 samples give 1.09 mV. Their means, 3.1 mV at
+code 7 and 7.4 mV at code 0, are a fixed shift of the dark level by the finite-gain error, the same at every column.
+
 The OTA and CMFB layouts pass the kit's DRC, LVS and extraction in ``signoff run signoff/ota.toml``. The OTA is
 57 um by 85 um and the CMFB 70 um by 78 um.
 
@@ -397,7 +488,7 @@ The OTA and CMFB layouts pass the kit's DRC, LVS and extraction in ``signoff run
 Curves
 ------
 
-The curves below come from runs of single benches at tt with the commit-788e32e circuits, OTA and CMFB extracted
+The curves below come from runs of single benches at tt on a clean clone of commit d4d469d, OTA and CMFB extracted
 and the other blocks schematic. Each curve run sets a parameter with ``--at`` that makes the bench write its
 waveforms into the run folder, or moves its ripple frequencies. At their defaults these parameters leave every
 figure that the benches print as it is in the sign-off run. ``make datasheet-plots`` runs the curve runs again and
@@ -411,20 +502,22 @@ redraws the plots.
 .. figure:: settle.png
 
    Output difference after amp rises for a 250 mV column step, and its distance from the final value, at codes 0
-   and 7, from ``signoff sim signoff/column.toml settle --corner tt --at curves=1``. The dashed line is 0.1% of
+   and 7. The outputs leave the reset near the common mode and pass the dark level on the way, so the step starts
+   at 0 V. From ``signoff sim signoff/column.toml settle --corner tt --at curves=1``. The dashed line is 0.1% of
    the 1 V step. Drawn by ``scripts/plot_settle.py``.
 
 .. figure:: ripple.png
 
    Input-referred rejection of 10 mV of ripple on vdda at code 0, worst phase, over whole sampling cycles, from
    ``signoff sim signoff/column.toml psrr --corner tt --at ripple_shift=...``. Each run puts two frequencies on
-   vdda, 1 MHz and 1.167 MHz moved by ripple_shift. The dotted lines mark the CDS null at 1 MHz, where the two
-   samples lie three periods apart, and the comb's peak at 1.167 MHz. The dashed line is the specification's
+   vdda, 1 MHz and 1.167 MHz moved by ripple_shift. The dotted lines mark 1 MHz, where the two samples lie three
+   periods apart, and the comb's peak at 1.167 MHz. The dashed line is the specification's
    46 dB. Drawn by ``scripts/plot_ripple.py``.
 
-At tt the differential loop keeps 89.4 deg at a 4.3 MHz crossover at code 0 and 77.4 deg at 8.5 MHz at code 7.
-The output settles to 1 mV in 295 ns at code 0 and 168 ns at code 7. The ripple rejection at code 0 is highest at
-the CDS null, 57.1 dB at 1 MHz, and lowest at the comb's peak, 51.3 dB at 1.167 MHz.
+At tt the differential loop keeps 89.5 deg at a 3.7 MHz crossover at code 0 and 79.0 deg at 7.2 MHz at code 7.
+The output settles to 1 mV in 325 ns at code 0 and 190 ns at code 7. With the column sink holding its current
+through both samples, the ripple rejection at code 0 no longer has its deepest null at 1 MHz: it reads 55.6 dB at
+1 MHz, 57.1 dB at 1.05 MHz, 52.9 dB at 1.167 MHz and 51.1 dB at 1.217 MHz, the lowest of the runs.
 
 OTA figures
 -----------
@@ -459,32 +552,32 @@ figure                                 this OTA, tt, code 3       paper, NMOS, s
 =====================================  =========================  =========================
 process and supply                     SG13G2, 1.20 V             AMS 0.35 um, +-0.75 V
 load                                   1.00 pF a side             15 pF
-open-loop DC gain                      54.7 dB                    79 dB
-unity-gain frequency (GBW)             31.6 MHz                   4.7 MHz
-slew rate                              4.9 V/us                   17 V/us
-power                                  56.2 uW                    85 uW
-FOM_S, equation (22)                   564 MHz pF/mW              829 MHz pF/mW
+open-loop DC gain                      54.8 dB                    79 dB
+unity-gain frequency (GBW)             32.2 MHz                   4.7 MHz
+slew rate                              5.0 V/us                   17 V/us
+power                                  57.6 uW                    85 uW
+FOM_S, equation (22)                   561 MHz pF/mW              829 MHz pF/mW
 FOM_L, equation (21)                   88 (V/us) pF/mW            3,000 (V/us) pF/mW
 =====================================  =========================  =========================
 
-This OTA's figures come from ``signoff sim signoff/ota.toml ota_figures --corner tt`` on the commit-788e32e
-circuits. The same bench at the other codes and corners, with ``--at code=0,7`` and ``--corner slow`` or
-``--corner fast``, gives the figures below. The code stays at 3 at slow and fast, although the search picks 2 and
-5 there.
+This OTA's figures come from ``signoff sim signoff/ota.toml ota_figures --corner tt`` on a clean clone of commit
+d4d469d, whose bench feeds ibias from the plain PMOS mirror of every bench. The same bench at the other codes and
+corners, with ``--at code=0,7`` and ``--corner slow`` or ``--corner fast``, gives the figures below. The code stays
+at 3 at slow and fast, although the search picks 3 and 6 there.
 
 =============================  ==========  ==========  ==========  ============  ============
 figure                         tt, code 0  tt, code 3  tt, code 7  slow, code 3  fast, code 3
 =============================  ==========  ==========  ==========  ============  ============
-open-loop DC gain (dB)         52.3        54.7        58.9        57.3          51.0
-unity-gain frequency (MHz)     27.4        31.6        37.9        28.3          32.2
-slew rate (V/us)               4.98        4.93        4.87        4.09          5.79
-power (uW)                     57.7        56.2        54.6        48.8          64.0
+open-loop DC gain (dB)         52.4        54.8        59.0        57.3          51.2
+unity-gain frequency (MHz)     27.9        32.2        38.6        28.6          33.1
+slew rate (V/us)               5.10        5.04        4.99        4.15          5.98
+power (uW)                     59.1        57.6        55.9        49.5          66.1
 load a side (pF)               1.00        1.00        1.00        1.10          0.90
-FOM_S (MHz pF/mW)              477         564         697         639           455
-FOM_L ((V/us) pF/mW)           86.5        87.9        89.5        92.3          81.7
+FOM_S (MHz pF/mW)              473         561         692         636           452
+FOM_L ((V/us) pF/mW)           86.5        87.8        89.4        92.3          81.6
 =============================  ==========  ==========  ==========  ============  ============
 
-At tt and code 3 the OTA draws 32.1 uW, the CMFB 14.2 uW and the bias 9.9 uW. The bias figure holds the 1.5 uW of
+At tt and code 3 the OTA draws 32.8 uW, the CMFB 14.6 uW and the bias 10.2 uW. The bias figure holds the power of
 the bias input and the reference current of the column sink. The paper's OTA raises its tail current with an
 adaptive bias under a large input (its section II), which this OTA does not have, so its slew rate, and FOM_L with
 it, is far higher. This OTA holds k at or below 0.75 so that mismatch keeps the boost loop below 0.9, which limits
@@ -498,14 +591,12 @@ The open items stand in ``signoff/pending``, which CI prints.
 =====================================  ====================================================================
 item                                   figure and reason
 =====================================  ====================================================================
-output offset (stretch)                13.2 mV sigma over 16 samples at tt against 3 mV, OTA and CMFB
-                                       extracted. The OTA's input offset from its pair, mirrors and boost
-                                       pair reaches the output about six times, and this reset scheme does
-                                       not store it. An offset-storing reset is the planned fix.
-ripple bench start at one crossing     At ss, -20 C and vddpix 3.6 V every operating point of the psrr bench
-                                       comes from ngspice's transient ramp, which drops the deck's .ic
-                                       values. The runs start alike, but not from the intended state, and
-                                       read 48.4 dB at 1.167 MHz.
+CI wall time                           46.0 minutes on 8 cores for ``.ci/run`` on a clean clone of commit
+                                       d4d469d, against a 30-minute aim; the offset-storing reset made the
+                                       stability, trim, settle and psrr benches slower.
+ripple bench at one crossing           At ss, -20 C and vddpix 3.6 V the psrr bench finds no operating point
+                                       at code 7 in the crossings record of commit d4d469d; code 0 reads
+                                       49.3 dB at 1.167 MHz there.
 =====================================  ====================================================================
 
 Running the figures again

@@ -108,6 +108,26 @@ Slow lv reset gates near mid-rail
    The 1u/0.13u orst gate reaches about 50 kOhm at 0.6 V at the slow corner. It was kept, because the gates only
    hold DC levels for microseconds and give 3 to 5 kOhm at the 0.35 V and 0.85 V reference levels.
 
+Top plates held by the OTA during the samples
+   The first offset-storing reset stored the OTA's offset on the sampling capacitors themselves, with their top
+   plates on the OTA inputs in unity feedback while sr and ss sampled. The top plates then followed the OTA's
+   common-mode supply ripple, which the two samples, 3.0 us apart, turned into a differential error:
+   psrr_offnull read 27.5 dB at slow, although the offset sigma came to 0.665 mV over 16 samples at tt. The
+   sampling and feedback capacitors now sit on summing nodes that vicm holds during orst, and 1 pF storage
+   capacitors between the summing nodes and the OTA inputs hold the offset.
+
+Second stable state in unity feedback
+   In unity feedback the OTA has a second stable state, with its inputs and outputs at vss, where the input pair
+   carries no current and the sinks hold the outputs down. An operating point at code 0 found it. Weak pulls from
+   each input toward vicm during orst, 0.15 um by 2 um, take the OTA out of that state and carry only 0.3 to
+   0.9 uA near the reset common mode.
+
+Reset crossover above the hold window's
+   In unity feedback alone the reset configuration crossed over at 28 MHz at code 7, against the hold window's
+   23 MHz, with 40 deg of phase margin at slow. A 0.73 pF capacitor switched between the outputs during orst
+   brings the reset crossover to 15 to 17 MHz and its phase margin to 59.5 deg or more at every corner
+   (stability bench).
+
 Amplifier
 ---------
 
@@ -236,6 +256,34 @@ Reference run on another operating point
    ripple from a source that is zero at the operating point, so the runs start alike; the crossing then reads
    48.4 dB at code 0. The start still differs from the one that the deck intends at that crossing.
 
+Summing nodes on 1 TOhm beside the off reset gates
+   With the offset-storing reset, the summing nodes in the amplify benches touch only capacitors and off gates.
+   With 1 TOhm from vicm the operating point did not converge: gmin and source stepping failed, the stability
+   servo missed its target by 30 to 50 mV, and the model's open-loop sweep stopped with "timestep too small".
+   1 GOhm puts the pole near 70 Hz, far below every band that the benches measure, and converges.
+
+Input leakage at fast
+   About 50 pA of leakage into each OTA input at ff and 85 C left the inputs 6.4 mV off the reset common mode
+   with a servo common-mode gain of 1e4, and the stability bench's check voided the run. The servo's common-mode
+   gain is 1e5.
+
+Noise bench in the unity-feedback trap
+   With the start-up pulls off in the noise bench's reset run, the operating point fell into the state with the
+   inputs at vss, and the reset term read a false 284 uV at tt against 491 uV. A filtered bench servo through
+   1 GOhm holds the inputs' common mode in that run, and the run fails unless the inputs sit within 50 mV of
+   0.6 V.
+
+Column bench lines past full scale
+   The column bench drove line 4 to 310 to 323 mV at fast, because the bench pixel's dark current, about 1 nA at
+   85 C whatever the diode's area, drifts the pixel's 36 fF by 75 mV between the two samples. The function row
+   then read the output's compression, 3.948. Photocurrents picked per corner by vddpix break at the crossings,
+   where vddpix does not tell the process or the temperature. The bench now adds an ideal 150 fF on the
+   photodiode, which keeps the dark drift under 15 mV at every corner, so one set of photocurrents keeps lines 1,
+   3 and 4 inside 250 mV; line 2 swings 481 to 513 mV.
+
+Commas in ngspice echo
+   ngspice's echo drops commas, which garbled the column bench's error messages. The messages have none.
+
 Model and sequencer
 -------------------
 
@@ -267,3 +315,13 @@ Open-loop gain by one step
    The trim bench reached the high output extreme in one operating point from the low one, a step that had failed
    to converge in the hold bench at one crossing. The open-loop deck of the trim bench now sweeps its target from
    -0.5 V to +0.5 V in 20 steps, and the hold bench and the model bench use the same servo.
+
+Model step run before the dark level
+   With the offset-storing reset, the outputs leave orst at the output common mode and travel to the dark level
+   during the hold window. The model bench measured its step while the outputs were still moving, read a slew of
+   0.34 V/us at fast, and the model missed the column by 1.53% (trim_on_model -1.82%). The step run now starts
+   0.33 us after orst falls, and its crossings are searched from amp onward: 0.0047% at fast.
+
+Sequencer bench parameters
+   The sequencer's bench runs the model from a parameter file of its own, which lacked the storage capacitors'
+   entries, so the model stopped with a fatal error. The file has them.

@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before the first circuit, by reading and hand calculation only. Each finding below gives the
 failing case, its severity, the fix that the design carries or the reason for none, and the bench or run that
-covers it. Unless another command is named, figures come from ``signoff run signoff/column.toml`` on this landing,
-with the OTA and CMFB simulated from their extracted layouts and every other block from its schematic.
+covers it. Unless another command is named, figures come from ``signoff run signoff/column.toml``, with the OTA and
+CMFB simulated from their extracted layouts and every other block from its schematic: in the first three tables on
+commit 788e32e, before the sampled column sink and the offset-storing reset, and in the last table on commit
+d4d469d, the run of ``.ci/run`` on a clean clone.
 
 First review
 ------------
@@ -145,7 +147,8 @@ first landing", are entered here under the project's own ids.
        four phases, and both bands at once.
      - psrr bench (``signoff sim signoff/column.toml psrr``): psrr 56.4 dB (slow), psrr_mismatch 53.4 dB (tt,
        sample 7), and the project's row psrr_offnull at 1.167 MHz 49.4 dB (slow), 51.0 dB (tt), 52.1 dB (fast).
-       The planted fault sink_cancel_cap_to_vss takes psrr_offnull to 41.6 dB at slow.
+       The planted fault sink_cancel_cap_to_vss took psrr_offnull to 41.6 dB at slow. These figures are of the
+       landing that this review covered; the cancelling capacitor and its fault have since gone (see M1).
    * - L2 (T2)
      - Under mismatch at code 7 the two boost sides split, so a one-sided bench reads a latch where there is
        none.
@@ -168,3 +171,93 @@ first landing", are entered here under the project's own ids.
      - column bench, first_error_mv, the line after the over-range line against the same level before it:
        0.054 mV at tt, 0.079 mV at worst (fast).
 
+
+Review of the signed-off landing
+--------------------------------
+
+The findings U1 to U6 of the document "Design review", section "Review of the signed-off landing", and V2 and V4 of
+its section "Review of the plan for the hard macro", are entered here under the project's own ids. V1, V3 and V5
+concern the drawn macro, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering bench or run
+   * - M1 (U1)
+     - The sink reference rejected vdda ripple by a 9 fF cancelling capacitor matched to the bias's parasitics:
+       46.2 dB at 1.167 MHz at ss devices, bcs capacitors, -20 C, 1.14 V and vddpix 3.0 V, and 44.6 dB with 1 fF
+       of stray from vdda onto iref_sink.
+     - Breaks psrr_offnull once drawn
+     - The column sink holds its gate on a transmission-gate track switch from sr rising to amp rising, so it
+       carries one current through both samples; the cancelling capacitor is gone. The psrr bench carries 2 fF
+       from vdda onto iref_sink and 2 fF onto ibias, until the bias and the strip are drawn and extracted. The
+       planted fault sink_track_switch_on_flagb leaves the switch on through the hold.
+     - psrr bench with the bias line and the stray allowance: psrr_offnull 52.9 dB tt, 49.7 dB slow, 56.0 dB fast;
+       psrr 51.9 dB (slow); psrr_mismatch 52.1 dB (tt, sample 3). The crossings record of commit d4d469d reads
+       psrr_offnull 48.85 dB at the crossing slow_bcs_cold_low_supply. The planted fault takes psrr_offnull to 38.5 dB
+       at every corner.
+   * - M2 (U2)
+     - The column bench drove line 4 to 323 mV at fast, past full scale, so the function row read the output's
+       compression.
+     - False figure of a locked row
+     - The bench pixel's photodiode carries 150 fF more, so that its dark current drifts a line by under 15 mV at
+       every corner, and one set of photocurrents keeps lines 1, 3 and 4 inside 250 mV. The bench prints each
+       line's swing and withholds the gain when a regular line leaves 250 mV; line 2, at twice full scale, only
+       feeds first_error_mv.
+     - column bench: line swings 99.7, 494.4, 99.7 and 222.6 mV at tt, 95.3, 481.2, 95.3 and 215.7 mV at slow, 111.5,
+       512.8, 111.5 and 236.2 mV at fast; gain 3.999 tt, 4.008 slow, 3.977 fast.
+   * - M3 (U3)
+     - The dark level is vrefp - vrefn stored on Cf, and vicm sets the summing nodes, with no rejection: references
+       that follow vdda read 20 dB.
+     - None for this macro as specified; a chip that derives its references from vdda fails the 1 MHz rejection
+     - No circuit change. The psrr bench prints the input-referred error of ripple on vrefp - vrefn and on vicm as
+       figures of their own, and the datasheet states the ripple and noise that the references may carry, shared
+       by every column.
+     - psrr bench, figures without a row: reference_error_uv 2450 uV for 10 mV of 1 MHz ripple on vrefp - vrefn (12.2
+       dB), and vicm_error_uv 18.9 mV for 10 mV at 1.167 MHz on vicm (-5.5 dB), alike at tt, slow and fast. The
+       datasheet's section "References" gives the allowed ripple and noise.
+   * - M4 (U4)
+     - The output offset read 13.2 mV sigma over 16 samples against the 3 mV stretch row.
+     - Stretch row unmet
+     - An offset-storing reset: during orst the OTA sits in unity feedback at the trimmed code and stores its input
+       error on 1 pF storage capacitors in series with its inputs, while the summing nodes, the sampling
+       capacitors' top plates, sit at vicm. A switched load on the outputs during orst keeps the reset
+       crossover below the hold window's.
+     - offset bench, 16 samples at tt: 0.526 mV sigma at code 7, the row's figure, and 1.09 mV at code 0, against 13.2
+       mV before; psrr and psrr_offnull as in M1; noise bench, with the noise that the reset leaves on the capacitors:
+       578 uV tt, 586 uV slow, 595 uV fast against 600 uV.
+   * - M5 (U5)
+     - ``make install`` ran pip on the first python3 on PATH, which stops on an externally managed system Python.
+     - A fresh machine may not set up
+     - ``make install`` makes a virtual environment under build/venv, and the Makefile and the sign-off
+       configurations run the project's Python from it.
+     - ``.ci/run`` on a clean clone of commit d4d469d with HOME empty: passed.
+   * - M6 (U6)
+     - CI took 27.7 minutes wall, near the 30-minute aim.
+     - The next layout would push CI past its aim
+     - The configurations run side by side in ``make signoff``. No bench was shortened in this landing; the offset-
+       storing reset made the stability, trim, settle and psrr benches slower.
+     - ``.ci/run`` on a clean clone of commit d4d469d: 46.0 minutes wall on 8 cores, 299.5 CPU minutes, over the
+       30-minute aim. The project's open item ci_wall_time carries it.
+   * - M7 (V2)
+     - An offset-storing reset in unity feedback at code 7 would cross over about 1.5 times higher than the hold
+       window, near 35 deg, and a reset at another code stores the wrong offset.
+     - Breaks the reset's stability or its offset
+     - The reset runs at the trimmed code; a 0.73 pF capacitor switched between the outputs during orst loads the
+       reset configuration, so its crossover stays at or below the hold window's.
+     - stability bench, the project's row reset_phase_margin: 61.5 deg tt, 59.7 deg slow, 59.5 deg fast, worst over
+       the codes, with the reset crossover at 16.4, 15.3 and 16.9 MHz against the hold window's 23.1, 21.0 and 22.5
+       MHz; settle bench, the project's row reset_settling: 1583 ns tt, 1631 ns slow, 1551 ns fast against the 2160 ns
+       from amp's end to the next sr's falling edge.
+   * - M8 (V4)
+     - A cascoded bench source for ibias would pass a chip whose plain bias mirror brings back the sink path.
+     - False pass of the supply rejection
+     - Every bench feeds ibias from one output of a plain, uncascoded sg13_lv_pmos mirror on vdda with L = 1 um
+       (``benches/bias_line.sp``), and the datasheet names it as the weakest source that the macro accepts.
+     - psrr bench and every other bench; the mirror's output carries 2.5 nA of 1 MHz ripple for 10 mV on vdda at tt
+       (an AC run of the mirror into the bias block).

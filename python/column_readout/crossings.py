@@ -30,6 +30,12 @@ class Verdict:
         return f"{number(self.worst, 4)} {self.status}" if self.worst is not None else self.status
 
 
+def count_word(count):
+    """Return a small count as a word, as the record's prose has it."""
+    names = {1: "one", 2: "two", 3: "three", 4: "four", 5: "five", 6: "six", 7: "seven", 8: "eight"}
+    return names.get(count, str(count))
+
+
 def judge(run, rows, corner):
     """Hold a run's figures to every row on its bench; a row that does not apply at this corner is not judged."""
     verdicts = []
@@ -104,11 +110,12 @@ def document(runs, rows, corners, config, cpu_minutes=None, netlists=((), ()), m
         "=========",
         "",
         *paragraph(
-            "The shortest bench of each block runs once at four crossings that the specification's ranges allow, "
-            f"outside CI. {netlist_sentence(*netlists)} The crossings put slow "
+            f"The shortest bench of each block runs once at {count_word(len(corners))} crossings that the "
+            f"specification's ranges allow, outside CI. {netlist_sentence(*netlists)} The crossings put slow "
             "devices in the cold with vddpix at its top, which gives the level shifters their weakest pull-down against "
-            "their strongest PMOS, fast devices in the heat at the lowest analog supply, and the passives at one end "
-            "of their range against the transistors at the other."),
+            "their strongest PMOS, fast devices in the heat at the lowest analog supply, the passives at one end "
+            "of their range against the transistors at the other, and slow devices with the least capacitance in the "
+            "cold at the lowest supplies, where the column sink's reference once lost its ripple rejection."),
         *simple_table(["crossing", "devices", "vdda (V)", "temp (C)", "vddpix (V)", "passives"], map(describe, corners)),
         "",
         *paragraph(

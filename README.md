@@ -9,7 +9,9 @@ The amplifier is a fully differential symmetrical OTA whose DC gain is raised by
 cross-coupled PMOS pair at the diode-connected mirror nodes cancels a fraction k = gm23/gm3 of the mirror
 conductance, which multiplies the transconductance by 1/(1 - k). A 3-bit segment array on that pair sets k from
 0.40 to 0.75 and is the production trim of the column gain. The OTA is compensated by its load and has no Miller
-capacitor.
+capacitor. During each line's reset the OTA, in unity feedback at the trimmed code, stores its own input offset on
+two capacitors in series with its inputs, so the offset does not reach the output. The column sink holds its gate
+through both samples, so it carries one current in both, whatever ripple its reference picks up from vdda.
 
 ```
  vddpix (3.0-3.6 V)                        vdda (1.14-1.26 V)
@@ -25,69 +27,76 @@ capacitor.
 
 ## Results
 
-The figures below come from `signoff run signoff/column.toml` and `signoff run signoff/ota.toml` on commit
-788e32e, whose circuits this landing keeps, and the rows of the model, the sequencer and its flow from
-`signoff sim signoff/column.toml model --corner X` (`make model-records`), `signoff sim signoff/column.toml
-sequencer` and `signoff sim signoff/column.toml flow` on this landing, at the corners of the specification: tt (1.20 V, 27 C), slow (ss, 1.14 V, -20 C, wcs passives) and fast (ff, 1.26 V,
-85 C, bcs passives). In every bench the OTA and CMFB are simulated from their extracted layouts (layout/ota.py,
-extracted by Magic with capacitance only) and every other block from its schematic with estimated wire loads. The
-last column names the bench.
+The figures below come from one run, `.ci/run` on a clean clone of commit d4d469d with an empty HOME, which ran
+`signoff run signoff/column.toml` and `signoff run signoff/ota.toml` at the corners of the specification: tt
+(1.20 V, 27 C), slow (ss, 1.14 V, -20 C, wcs passives) and fast (ff, 1.26 V, 85 C, bcs passives). Both read
+SIGNOFF PASS. In every bench the OTA and CMFB are simulated from their extracted layouts (layout/ota.py, extracted
+by Magic with capacitance only) and every other block from its schematic with estimated wire loads. The model
+rows use the real-number model with parameters from block runs of those netlists; the sequencer rows run its RTL
+in Icarus, and the flow rows its routed layout. The last column names the bench.
 
-| Row | Limit | Worst figure | Where | Source | Bench |
-|---|---|---|---|---|---|
-| column gain, whole column at typical, code 4 | 3.90 to 4.10 | 4.003 | tt | extracted OTA and CMFB | column |
-| column gain, whole column, code 4 | 3.80 to 4.20 | 3.952 | fast | extracted OTA and CMFB | column |
-| first line after power-up, and the line after a 2x over-range line, against the same level later | at most 1 mV | 0.079 mV | fast | extracted OTA and CMFB | column |
-| open-loop differential DC gain at the trimmed code | at least 50 dB | 52.6 dB | fast | extracted OTA and CMFB | trim |
-| column gain error after trim | within 0.75% | -0.30% | fast | extracted OTA and CMFB | trim |
-| local loop gain gm23/gm3, largest over codes | at most 0.9 | 0.750 | slow | extracted OTA and CMFB | loopgain |
-| phase margin, differential, smallest over codes | at least 55 deg | 74.8 deg | slow | extracted OTA and CMFB | stability |
-| phase margin, common mode, smallest over codes | at least 55 deg | 74.5 deg | fast | extracted OTA and CMFB | stability |
-| settling to 0.1% of a 1 V step into 1 pF, slowest code | at most 1000 ns | 309 ns | slow | extracted OTA and CMFB | settle |
-| input-referred rejection of 1 MHz ripple on vdda, whole sampling cycles | at least 46 dB | 56.4 dB | slow | extracted OTA and CMFB | psrr |
-| the same over 16 mismatch samples | at least 46 dB | 53.4 dB | tt, sample 7 | extracted OTA and CMFB | psrr |
-| power, both supplies and the bias input | at most 160 uW | 69.3 uW | tt | extracted OTA and CMFB | column |
-| model column gain against the transistor column's at the same code | at most 0.3% | 0.013% | fast | model, parameters from extracted OTA and CMFB | model |
-| gain error after the trim search run on the model | within 0.75% | -0.289% | fast | model, parameters from extracted OTA and CMFB | model |
-| failures of the sequencer's self-checking bench | 0 | 0 | one run | RTL in Icarus | sequencer |
-| unknown outputs after reset | 0 | 0 | one run | RTL in Icarus | sequencer |
-| routing violations of the sequencer | 0 | 0 | one run | routed layout | flow |
-| sequencer setup slack, slow and fast, 5% derate | at least 0 ns | 30.15 ns | slow | routed layout, extracted | flow |
-| sequencer hold slack, slow and fast, 5% derate | at least 0 ns | 0.154 ns | fast | routed layout, extracted | flow |
-| noise referred to the column line, a .noise estimate (stretch) | at most 600 uV | 285 uV | fast | extracted OTA and CMFB | noise |
-| output offset sigma, untrimmed, 16 samples (stretch) | at most 3 mV | 13.2 mV, unmet | tt | extracted OTA and CMFB | offset |
-| gain error after trim at 85 C and 1.14 V (own) | within 0.75% | -0.38% | fast | extracted OTA and CMFB | trim |
-| DC gain at the trimmed code at 85 C and 1.14 V (own) | at least 50 dB | 51.96 dB | tt | extracted OTA and CMFB | trim |
-| output common-mode excursion during the step (own) | at most 50 mV | 39.8 mV | slow | extracted OTA and CMFB | settle |
-| phase margin in the one-clock hold windows, code 7 (own) | at least 45 deg | 47.2 deg | tt | extracted OTA and CMFB | stability |
-| loop gain at code 7, geometric mean of both sides, 16 samples (own) | at most 0.9 | 0.779 | tt, sample 2 | extracted OTA and CMFB | loopgain |
-| rejection of ripple at 1.167 MHz, the CDS comb's peak (own) | at least 46 dB | 49.4 dB | slow | extracted OTA and CMFB | psrr |
-| OTA open-loop DC gain at code 7, OTA alone (own, ota.toml) | at least 50 dB | 54.8 dB | fast | extracted OTA and CMFB | core |
-| CMFB common-mode loop phase margin, CMFB alone (own, ota.toml) | at least 55 deg | 75.9 deg | fast | extracted OTA and CMFB | core |
+| Row | Limit | Worst figure | Where | Bench |
+|---|---|---|---|---|
+| column gain, whole column at typical, code 4 | 3.90 to 4.10 | 3.999 | tt | column |
+| column gain, whole column, code 4 | 3.80 to 4.20 | 3.977 | fast | column |
+| first line after power-up, and the line after a 2x over-range line, against the same level later | at most 1 mV | 0.031 mV | fast | column |
+| open-loop differential DC gain at the trimmed code | at least 50 dB | 53.8 dB | fast | trim |
+| column gain error after trim | within 0.75% | -0.295% | fast | trim |
+| local loop gain gm23/gm3, largest over codes | at most 0.9 | 0.750 | slow | loopgain |
+| phase margin, differential, smallest over codes | at least 55 deg | 76.4 deg | slow | stability |
+| phase margin, common mode, smallest over codes | at least 55 deg | 75.0 deg | fast | stability |
+| settling to 0.1% of a 1 V step into 1 pF, slowest code | at most 1000 ns | 332 ns | slow | settle |
+| input-referred rejection of 1 MHz ripple on vdda, whole sampling cycles | at least 46 dB | 51.9 dB | slow | psrr |
+| the same over 16 mismatch samples | at least 46 dB | 52.1 dB | tt, sample 3 | psrr |
+| power, both supplies and the bias input | at most 160 uW | 69.1 uW | tt | column |
+| model column gain against the transistor column's at the same code | at most 0.3% | 0.016% | slow | model |
+| gain error after the trim search run on the model | within 0.75% | -0.300% | fast | model |
+| failures of the sequencer's self-checking bench | 0 | 0 | one run | sequencer |
+| unknown outputs after reset | 0 | 0 | one run | sequencer |
+| routing violations of the sequencer | 0 | 0 | one run | flow |
+| sequencer setup slack, slow and fast, 5% derate | at least 0 ns | 30.15 ns | slow | flow |
+| sequencer hold slack, slow and fast, 5% derate | at least 0 ns | 0.154 ns | fast | flow |
+| noise referred to the column line, a .noise estimate with the reset's stored noise (stretch) | at most 600 uV | 595 uV | fast | noise |
+| output offset sigma, untrimmed, 16 samples (stretch) | at most 3 mV | 0.526 mV | tt | offset |
+| gain error after trim at 85 C and 1.14 V (own) | within 0.75% | -0.383% | fast | trim |
+| DC gain at the trimmed code at 85 C and 1.14 V (own) | at least 50 dB | 52.95 dB | tt | trim |
+| output common-mode excursion during the step (own) | at most 50 mV | 36.3 mV | slow | settle |
+| phase margin in the one-clock hold windows, code 7 (own) | at least 45 deg | 50.2 deg | slow | stability |
+| phase margin of the offset-storing reset, smallest over codes (own) | at least 45 deg | 59.5 deg | fast | stability |
+| reset settled before the next reset sample (own) | at most 2160 ns | 1631 ns | slow | settle |
+| loop gain at code 7, geometric mean of both sides, 16 samples (own) | at most 0.9 | 0.786 | tt, sample 10 | loopgain |
+| rejection of ripple at 1.167 MHz, the CDS comb's peak (own) | at least 46 dB | 49.7 dB | slow | psrr |
+| OTA open-loop DC gain at code 7, OTA alone (own, ota.toml) | at least 50 dB | 54.9 dB | fast | core |
+| CMFB common-mode loop phase margin, CMFB alone (own, ota.toml) | at least 55 deg | 76.0 deg | fast | core |
 
-The OTA and CMFB layouts pass the kit's DRC, LVS and extraction in `signoff run signoff/ota.toml`. At the trim
-point (27 C, 1.20 V) the search picks code 3 at tt, 2 at slow and 5 at fast, so the range spans every process
-corner with room on both sides. With the OTA extracted, the code-7 mirror pole sits at 19.4 MHz at slow and
-31.1 MHz at fast, against a loop crossover near 8 MHz.
+The psrr bench feeds ibias from a plain PMOS mirror on vdda and carries 2 fF of stray capacitance from vdda onto
+the sink's reference line and onto ibias. The OTA and CMFB layouts pass the kit's DRC, LVS and extraction in
+`signoff run signoff/ota.toml`. At the trim point (27 C, 1.20 V) the search picks code 4 at tt, 3 at slow and 6 at
+fast, so the range spans every process corner. The offset's mean over the 16 samples is 3.1 mV at code 7: a fixed
+shift of the dark level by the finite-gain error, the same at every column. The run took 46.0 minutes wall on 8
+cores, over the 30-minute aim, and 299.5 CPU minutes; `signoff/pending` carries it.
 
 The trim procedure is proven at every process corner of the kit in [the trim sweep](doc/trim_sweep.rst), run
-outside CI with `make trim-sweep` on the extracted OTA and CMFB. At 27 C and 1.20 V the search picks code 3 at tt,
-ff, sf and fs and code 4 at ss, and the chosen code then holds at all four supply and temperature extremes:
+outside CI with `make trim-sweep` on commit d4d469d, OTA and CMFB extracted. At 27 C and 1.20 V, with typical
+passives, the search picks code 4 at tt, ff, sf and fs and code 5 at ss, and the chosen code then holds at all four
+supply and temperature extremes:
 
 | figure of the trim sweep | limit | worst | where |
 |---|---|---|---|
-| gain error after trim | within 0.75% | -0.357% | sf, 1.14 V, 85 C |
-| open-loop DC gain at the chosen code | at least 50 dB | 51.79 dB | sf, 1.14 V, 85 C |
+| gain error after trim | within 0.75% | -0.364% | sf, 1.14 V, 85 C |
+| open-loop DC gain at the chosen code | at least 50 dB | 52.77 dB | sf, 1.14 V, 85 C |
 | loop gain, largest side or mean, every code | at most 0.9 | 0.750 | every point |
 
-The block benches at the four crossings of the specification's ranges are recorded in
-[the crossings](doc/crossings.rst), run with `make crossings`. Every bench ran at every crossing and holds every
-row that applies there; the closest is hold_phase_margin, 45.98 deg against 45 deg with ss devices and bcs
-passives.
+The block benches at five crossings of the specification's ranges are recorded in [the crossings](doc/crossings.rst),
+run with `scripts/crossings.py --jobs 5` on commit d4d469d, OTA and CMFB extracted. At the crossing of ss devices,
+bcs capacitors, -20 C, 1.14 V and vddpix 3.0 V, where the cancelling capacitor of the earlier sink reference had
+no margin, psrr_offnull reads 48.85 dB. Every other bench ran at every crossing and holds every row that applies
+there. The psrr bench failed at slow_cold_high_pixel (ss, -20 C, vddpix 3.6 V): its operating point at code 7
+could not be found, while code 0 read 49.3 dB at 1.167 MHz; `signoff/pending` carries it.
 
 ![Column gain against trim code at the trim point](doc/trim_gain.png)
 
-The plot is generated by `scripts/plot_trim.py` from the trim bench's logs of the same run.
+The plot is generated by `scripts/plot_trim.py` from the trim bench's logs of the `.ci/run` above.
 
 The [datasheet](doc/datasheet.rst) gives the pins, phases and trim procedure, every figure with the run that made
 it, the OTA's own figures and figures of merit beside the reference paper's, and curves of the loop gain, the
@@ -138,10 +147,10 @@ Each configuration also plants a fault in a copy of the project and checks that 
 | vdda, vss | supply | 1.14 to 1.26 V | OTA, CMFB, bias, lv gates |
 | vddpix | supply | 3.0 to 3.6 V | hv switches, level shifters, column current through the pixel |
 | col | analog in | 0.25 to 2.0 V | column line |
-| outp, outn | analog out | 0.30 to 0.90 V | to the next stage, 1 pF each; valid from 6.2 us to 7.80 us of the line; an over-range pixel drives them to the rails (see below) |
-| vicm | reference | 0.70 V | OTA input common mode during reset |
-| vrefp, vrefn | reference | 0.85 V, 0.35 V | outn and outp during reset (the dark level) |
-| ibias | bias in | 5 uA into the pin | all mirrors |
+| outp, outn | analog out | 0.30 to 0.90 V | to the next stage, 1 pF each; valid from 6.2 us to 7.80 us of the line; both near 0.60 V while orst is high; an over-range pixel drives them to the rails (see below) |
+| vicm | reference | 0.70 V | summing nodes, the sampling capacitors' top plates, during reset |
+| vrefp, vrefn | reference | 0.85 V, 0.35 V | feedback capacitors' output plates during reset (the dark level); their midpoint sets the output common mode |
+| ibias | bias in | 5 uA into the pin | all mirrors; one output of the chip's bias mirror for each column, at worst a plain sg13_lv_pmos mirror with L = 1 um (see the datasheet) |
 | sr, ss, orst, amp | 1.2 V logic | phases | sample reset, sample signal, OTA reset, amplify |
 | trim0, trim1, trim2 | 1.2 V logic | static | gain trim code |
 
@@ -149,8 +158,8 @@ A pixel swing beyond 250 mV drives the outputs out of their range, because the o
 line at twice full scale takes outp and outn to the rails, about 0 V and 1.15 V at typical in the design review's run of the first landing, and the next stage
 must accept that level on its inputs. orst resets the outputs at the end of every line, so the next line is not
 disturbed: in the column bench the line after a 2x over-range line reads the same level as the line before it
-within 0.054 mV at tt and 0.079 mV at worst, at fast (first_error_mv of the column bench, OTA and CMFB
-extracted, `signoff run signoff/column.toml` of this landing).
+within 0.026 mV at tt and 0.031 mV at worst, at fast (first_error_mv of the column bench, OTA and CMFB
+extracted, `signoff run signoff/column.toml` in `.ci/run` of commit d4d469d).
 
 The sequencer (`rtl/sequencer.sv`) makes the phases from the 25 MHz clock. A line starts at the clock edge that
 samples `line_start`, and between lines the sequencer waits with orst high. A `line_start` that arrives while a
