@@ -232,9 +232,10 @@ module column_model #(
         difference = vrefn - vrefp;
     end
 
-    // Transfer the charge while amp is high, updated every nanosecond
+    // Store the OTA's input error when orst falls
     always @(negedge orst) stored_difference = reset_difference(trim);
 
+    // Transfer the charge while amp is high, updated every nanosecond
     always @(posedge amp) begin
         if (!orst) begin
             start_difference = outp - outn;

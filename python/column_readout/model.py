@@ -49,6 +49,8 @@ def output_points():
 
 SWEEP_NAMES = ("vout", "vin", "vcm", "vocm")
 CAP_PINS = ("sumn", "sump", "inn", "inp", "col", "outp", "outn")
+# Pins that the capacitance deck drives, one at a time
+DRIVEN_PINS = CAP_PINS[:5]
 
 
 def capacitance_deck(header, netlist, temp=None, vdd=None, vddpix=None):
@@ -77,7 +79,7 @@ def capacitance_deck(header, netlist, temp=None, vdd=None, vddpix=None):
         ".control",
         "set num_threads=1",
     ]
-    for pin in ("sumn", "sump", "inn", "inp", "col"):
+    for pin in DRIVEN_PINS:
         lines += [
             f"alter v{pin} acmag = 1",
             f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
@@ -289,7 +291,7 @@ def capacitances(text):
     A source's current i(v) flows from its node through the source, so a held pin's current is +omega C times the
     drive and the driven pin's own current is -omega times all that it sees.
     """
-    names = [f"current_{driven}_{held}" for driven in ("sumn", "sump", "inn", "inp", "col") for held in CAP_PINS]
+    names = [f"current_{driven}_{held}" for driven in DRIVEN_PINS for held in CAP_PINS]
     values = figures(text, names + ["ac_frequency"])
     omega = 2 * math.pi * values["ac_frequency"]
     if omega <= 0:
@@ -573,7 +575,8 @@ def main():
 PRINTED = [
     "reset_cap_ff", "signal_cap_ff", "feedback_cap_plus_ff", "feedback_cap_minus_ff", "storage_cap_inn_ff",
     "storage_cap_inp_ff", "parasitic_cap_sumn_ff", "parasitic_cap_sump_ff", "parasitic_cap_inn_ff",
-    "parasitic_cap_inp_ff", "gate_cap_inn_ff", "gate_cap_inp_ff", "ota_input_cap_inn_ff", "ota_input_cap_inp_ff", "summing_cap_inn_ff", "summing_cap_inp_ff",
+    "parasitic_cap_inp_ff", "gate_cap_inn_ff", "gate_cap_inp_ff", "ota_input_cap_inn_ff", "ota_input_cap_inp_ff",
+    "summing_cap_inn_ff", "summing_cap_inp_ff",
     "bottom_cap_ff", "output_common_mode_v", "output_low_v", "output_high_v", "input_offset_mv", "settling_tau_ns",
     "slew_rate_v_per_us", *(f"open_loop_gain_code{code}_db" for code in CODES),
 ]
