@@ -284,6 +284,13 @@ Column bench lines past full scale
 Commas in ngspice echo
    ngspice's echo drops commas, which garbled the column bench's error messages. The messages have none.
 
+Ripple bench without an operating point at one crossing
+   In the crossings record of commit d4d469d the psrr bench at ss, -20 C and vddpix 3.6 V found no operating point
+   at code 7: dynamic and true gmin stepping, source stepping and the transient operating point all failed, the
+   last at the pixel's photodiode. Code 0 ran and read 49.3 dB at 1.167 MHz. The cause is not settled. A run of
+   the deck with .option rshunt=1e12 added found every operating point there; it is not in the bench yet, and
+   the item stands in the open list as psrr_start_state.
+
 Model and sequencer
 -------------------
 
