@@ -34,11 +34,12 @@ build/rtl/sequencer.vvp: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -s sequencer_cosim -o $@ $(RTL)
 
-# Draw the OTA and CMFB layouts from the kit's PCells
-layout: build/layout/ota.gds
+# Draw the block layouts from the kit's PCells, one script a block (layout/ota.py draws the OTA and the CMFB)
+LAYOUT_SCRIPTS := $(filter-out layout/rows.py layout/plot.py,$(wildcard layout/*.py))
+layout: $(patsubst layout/%.py,build/layout/%.gds,$(LAYOUT_SCRIPTS))
 
-build/layout/ota.gds: layout/ota.py
-	$(PYTHON) layout/ota.py --out build/layout
+build/layout/%.gds: layout/%.py layout/rows.py
+	$(PYTHON) $< --out build/layout
 
 # Run the whole column at typical and print its gain
 column: all
