@@ -93,13 +93,15 @@ rtrim2 trim2_source trim2 1k
 
 * pixel, macro and next-stage load
 xpixel vddpix pixel_rst row col pd 0 pixel3t
+* column line of the pixel array, which the benches model as 1 pF
+ccolumn col 0 1p
 xdut col outp outn sr ss amp orst trim0 trim1 trim2 vicm vrefp vrefn ibias vdda vddpix 0 column
 cloadp outp 0 1p
 cloadn outn 0 1p
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(col) v(vdda) v(vddpix) v(ibias) i(vdda) i(vpix) i(vline_supply) i(vline_out)
+save v(outp) v(outn) v(col) v(xdut.xsink.hold) v(vdda) v(vddpix) v(ibias) i(vdda) i(vpix) i(vline_supply) i(vline_out)
 tran 2n 34u
 
 * Sample column and output levels in each line (line k starts at 2 + 8k us)
@@ -116,6 +118,11 @@ meas tran reset4 find v(col) at=27.99u
 meas tran signal4 find v(col) at=30.99u
 meas tran out4 find vod at=33.7u
 meas tran col_min_v min v(col) from=3u to=34u
+
+* Take the held gate's movement between the two samples of line 4, the largest regular line. This figure has no row.
+meas tran hold_reset4 find v(xdut.xsink.hold) at=27.99u
+meas tran hold_signal4 find v(xdut.xsink.hold) at=30.99u
+let hold_move_mv = (hold_reset4 - hold_signal4) * 1e3
 
 * Take each line's swing at the column
 let swing1_mv = (reset1 - signal1) * 1e3
@@ -140,6 +147,7 @@ meas tran power_avg avg power_total from=26u to=34u
 let power_uw = power_avg * 1e6
 print power_uw
 print col_min_v
+print hold_move_mv
 
 * Print the gain only with every regular line inside full scale, because past it the gain reads compression.
 * Print first_error_mv only after a line well past full scale, because line 3 must recover from it.

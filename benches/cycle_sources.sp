@@ -37,6 +37,9 @@ vtrim0 trim0 0 {1.2*(code-2*floor(code/2))}
 vtrim1 trim1 0 {1.2*(floor(code/2)-2*floor(code/4))}
 vtrim2 trim2 0 {1.2*floor(code/4)}
 
+* column line of the pixel array, which the benches model as 1 pF
+ccolumn col 0 1p
+
 * macro and next-stage load
 xdut col outp outn sr ss amp orst trim0 trim1 trim2 vicm vrefp vrefn ibias vdda vddpix 0 column
 cloadp outp 0 1p

@@ -22,6 +22,8 @@ vrefn vrefn 0 0.35
 vcol col_source 0 dc 1.0 ac 1
 rcol col_source col 20k
 xsink col iref_sink 0 vdda vdda 0 colsink
+* column line of the pixel array, which the benches model as 1 pF
+ccolumn col 0 1p
 
 * sampling (sr and orst on), reset alone (orst on) or amplify (sa on) through the drivers' resistance
 vsr sr_source 0 {sampling*vddpix}

@@ -30,22 +30,26 @@ module sequencer (
     logic [7:0] count;
     logic       running;
     logic       held;
+    logic       line_start_last;
+    logic       line_request;
     logic [7:0] count_next;
     logic       running_next;
     logic       held_next;
     logic       line_end;
 
     // Advance the line counter and start a line when idle or at the end of one.
-    // A line_start during a running line is held and starts its line on the edge
-    // where the running line ends, so the hold windows keep their order.
-    assign line_end = running && count == 8'(LAST_CYCLE);
+    // A rising edge of line_start during a running line is held and starts its line
+    // on the edge where the running line ends, so the hold windows keep their order.
+    // A strobe of any width is one request, because only its rising edge counts.
+    assign line_request = line_start && !line_start_last;
+    assign line_end     = running && count == 8'(LAST_CYCLE);
 
     always_comb begin
         count_next   = count;
         running_next = running;
         held_next    = held;
         if (!running || line_end) begin
-            if (line_start || held) begin
+            if (line_request || held) begin
                 count_next   = 8'd0;
                 running_next = 1'b1;
                 held_next    = 1'b0;
@@ -54,7 +58,7 @@ module sequencer (
             end
         end else begin
             count_next = count + 8'd1;
-            if (line_start) begin
+            if (line_request) begin
                 held_next = 1'b1;
             end
         end
@@ -62,13 +66,15 @@ module sequencer (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            count   <= 8'd0;
-            running <= 1'b0;
-            held    <= 1'b0;
+            count           <= 8'd0;
+            running         <= 1'b0;
+            held            <= 1'b0;
+            line_start_last <= 1'b0;
         end else begin
-            count   <= count_next;
-            running <= running_next;
-            held    <= held_next;
+            count           <= count_next;
+            running         <= running_next;
+            held            <= held_next;
+            line_start_last <= line_start;
         end
     end
 

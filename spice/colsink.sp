@@ -26,9 +26,12 @@ XMTN iref flagb hold vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.2
 XMTP iref flag hold iref sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.86u pd=1.86u $ carries the gate to 0.69 V at ss -20 C, where the NMOS cannot
 
 * sink, four fingers of the reference finger for 4 uA: Vdsat 0.13 V tt, 0.14 V ff 85 C
-* Its gate, 0.61 pF, is the hold capacitor: 1 uA fills it in 0.5 us after power-up.
 XM2 col hold vss vss sg13_hv_nmos w=64u l=4u ng=4 as=13.92p ad=9.28p ps=97.74u pd=65.16u
 
-* estimated wire load of a long column line
-Ccol col vss 1p
+* hold capacitor
+* The sink's own gate, 0.61 pF, held alone: 2 fF of stray from vdda took the rejection at 1.167 MHz to 40.2 dB at
+* slow, and the sink's gate-drain capacitance moved it 2.8 mV for 100 mV of column. Five times the gate keeps both
+* a fifth as large.
+XCH hold vss cap_cmim w=40u l=40u $ 2.4 pF, psrr_offnull 49.2 dB at slow with the 2 fF stray
+
 .ends colsink

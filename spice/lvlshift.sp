@@ -12,9 +12,4 @@ XM4 out inb vss vss sg13_hv_nmos w=4u l=0.45u ng=2 as=1.16p ad=0.58p ps=9.16u pd
 * cross-coupled loads, narrow and long so a 1.14 V pull-down wins the ratio
 XM5 outb out vddpix vddpix sg13_hv_pmos w=0.5u l=1u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
 XM6 out outb vddpix vddpix sg13_hv_pmos w=0.5u l=1u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u
-
-* estimated wire load
-Cinb inb vss 1f
-Cout out vss 5f
-Coutb outb vss 5f
 .ends lvlshift

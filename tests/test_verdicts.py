@@ -81,7 +81,7 @@ def test_limits_as_words():
 def test_rows_of_the_sign_off_configuration():
     rows = read_rows([ROOT / "signoff/column.limits.toml", ROOT / "signoff/column.toml"])
     assert row_named(rows, "dc_gain").min == 50 and row_named(rows, "loop_gain").max == 0.9
-    assert row_named(rows, "gain_error_hot_low_supply").at == (("temp", 85), ("vdd", 1.14))
+    assert row_named(rows, "gain_error_hot_low_supply").figure == "trim.hot_low_supply_gain_error_pct"
 
 
 def test_row_applies_only_where_its_conditions_hold():

@@ -14,6 +14,8 @@ ROOT = Path(__file__).resolve().parents[2]
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.20
 TRIM_VDDPIX = 3.3
+HOT_TEMP = 85.0
+HOT_VDD = 1.14
 RESET_LEVEL = 1.45
 SWINGS = (0.025, 0.225)
 CYCLE_US = 5.0
@@ -78,6 +80,7 @@ def transient_deck(header, netlist, codes, temp=None, vdd=None, vddpix=None):
         *SUPPLIES,
         f"vcol col_source 0 pwl({waves['col']})",
         "rcol col_source col 20k",
+        "ccolumn col 0 1p",
         *(f"v{name} {name}_source 0 pwl({waves[name]})\nr{name} {name}_source {name} 1k" for name in ("sr", "ss", "orst", "amp")),
         *(f"vtrim{bit} trim{bit} 0 {{1.2*(floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)}))}}" for bit in range(3)),
         "xdut col outp outn sr ss amp orst trim0 trim1 trim2 vicm vrefp vrefn ibias vdda vddpix 0 column",
@@ -161,14 +164,14 @@ def summing_servo(target):
     ]
 
 
-def open_loop_deck(header, netlist, code, steps=20, low=-0.5, high=0.5):
+def open_loop_deck(header, netlist, code, steps=20, low=-0.5, high=0.5, temp=None, vdd=None):
     """Deck for the open-loop DC gain in the amplify configuration, outputs at both amplify extremes.
 
     The gain is the output step over the input step. Sweep the target from the low extreme to the high one, because
     each point of a DC sweep starts from the one before: a lone operating point at the high extreme, reached in one
     step, failed on the schematic at fs, 1.26 V and -20 C.
     """
-    lines = deck_head("open-loop DC gain with the summing-node servo", header, netlist, None, None, None) + [
+    lines = deck_head("open-loop DC gain with the summing-node servo", header, netlist, temp, vdd, None) + [
         *amplify_network(),
         *trim_bits(code),
         *summing_servo(low),
@@ -245,6 +248,13 @@ def main():
         print(f"trim: code {code} at the corner", flush=True)
         corner_gain = gains_of(simulate(transient_deck(header, netlist, [code]), folder, "corner"), [code])[code]
         dcgain = open_loop_gain_db(simulate(open_loop_deck(header, netlist, code), folder, "open_loop"))
+
+        # Measure the chosen code again where the output headroom is least
+        print(f"trim: code {code} at {HOT_TEMP:g} C, {HOT_VDD:g} V", flush=True)
+        hot_deck = transient_deck(header, netlist, [code], HOT_TEMP, HOT_VDD)
+        hot_gain = gains_of(simulate(hot_deck, folder, "hot_low_supply"), [code])[code]
+        hot_open_loop = open_loop_deck(header, netlist, code, temp=HOT_TEMP, vdd=HOT_VDD)
+        hot_dcgain = open_loop_gain_db(simulate(hot_open_loop, folder, "hot_low_supply_open_loop"))
     except (TrimError, ResultError, SearchError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
@@ -253,6 +263,9 @@ def main():
     print(f"corner_gain = {corner_gain:.6f}")
     print(f"gain_error_pct = {gain_error_pct(corner_gain):.4f}")
     print(f"dcgain_db = {dcgain:.3f}")
+    print(f"hot_low_supply_gain = {hot_gain:.6f}")
+    print(f"hot_low_supply_gain_error_pct = {gain_error_pct(hot_gain):.4f}")
+    print(f"hot_low_supply_dcgain_db = {hot_dcgain:.3f}")
     return 0
 
 

@@ -47,10 +47,16 @@ module sequencer_tb;
     endfunction
 
     // Line starts requested by the stimulus, by clock edge
-    localparam int MAX_EDGES = 16384;
+    localparam int MAX_EDGES = 32768;
 
     bit requested[MAX_EDGES];
     int last_edge = 0;
+
+    function automatic void strobe(int edge_index, int width);
+        for (int offset = 0; offset < width; offset++) begin
+            request(edge_index + offset);
+        end
+    endfunction
 
     function automatic void request(int edge_index);
         if (edge_index >= MAX_EDGES - LINE_CLOCKS - 100) begin
@@ -67,11 +73,13 @@ module sequencer_tb;
         line_start <= edge_count + 1 >= 0 && requested[edge_count + 1];
     end
 
-    // Reference: a line runs 200 clocks from the edge that samples line_start.
-    // A line_start during a line is held and starts its line when that line ends.
+    // Reference: a line runs 200 clocks from the edge that samples a rising edge of line_start.
+    // A rising edge during a line is held and starts its line when that line ends.
     int      reference_start = 0;
     bit      reference_running = 1'b0;
     bit      reference_held = 1'b0;
+    bit      reference_last = 1'b0;
+    bit      rising = 1'b0;
     int      lines_started = 0;
     int      lines_held = 0;
     int      reference_clock = -1;
@@ -81,15 +89,18 @@ module sequencer_tb;
         if (!rst_n) begin
             reference_running = 1'b0;
             reference_held    = 1'b0;
+            reference_last    = 1'b0;
             reference_clock   = -1;
             expected          = IDLE;
         end else begin
+            rising         = line_start && !reference_last;
+            reference_last = line_start;
             if (reference_running && edge_count - reference_start < LINE_CLOCKS) begin
-                if (line_start) begin
+                if (rising) begin
                     reference_held = 1'b1;
                 end
-            end else if (line_start || (reference_running && reference_held)) begin
-                if (!line_start) begin
+            end else if (rising || (reference_running && reference_held)) begin
+                if (!rising) begin
                     lines_held = lines_held + 1;
                 end
                 reference_start   = edge_count;
@@ -172,12 +183,15 @@ module sequencer_tb;
     );
 
     // Build the line starts, run them, then report
-    // Expect one held line for each line that saw requests, and one more for the line held twice.
-    localparam int HELD_LINES = 18;
+    // Expect one held line for each line that saw requests, one more for the line held twice, and one for the
+    // wide strobe that rose during a line.
+    localparam int HELD_LINES = 19;
 
     int start_edge;
-    int offsets[] = '{1, 24, 40, 110, 127, 128, 129, 130, 160, 194, 195, 196, 197, 198, 199};
+    // A request at line clock 1 would extend the starting strobe, so the earliest one comes at clock 2.
+    int offsets[] = '{2, 24, 40, 110, 127, 128, 129, 130, 160, 194, 195, 196, 197, 198, 199};
     int gaps[] = '{400, 257, 201, 333, 517, 213, 599};
+    int widths[] = '{1, 2, 5, 250};
 
     initial begin
         start_edge = 12;
@@ -216,6 +230,19 @@ module sequencer_tb;
         request(start_edge + 60);
         request(start_edge + 260);
         start_edge = start_edge + 2 * LINE_CLOCKS;
+
+        // Strobes of several widths, each one request
+        foreach (widths[index]) begin
+            start_edge = start_edge + 300;
+            strobe(start_edge, widths[index]);
+            start_edge = start_edge + LINE_CLOCKS + widths[index];
+        end
+
+        // A wide strobe that starts during a running line is one held line
+        start_edge = start_edge + 300;
+        request(start_edge);
+        strobe(start_edge + 100, 250);
+        start_edge = start_edge + 2 * LINE_CLOCKS + 250;
 
         // Release reset off the clock edge
         #(3.0 * HALF_PERIOD_NS + 7.3);
