@@ -96,6 +96,19 @@ Top-plate ripple through the input reset gates
    1 um, both halves, bring it to 31.7 uV (50.0 dB); wider NMOS halves alone gave 48.3 uV and wider output reset
    gates 57.7 uV.
 
+Held gate on the sink's own gate capacitance
+   The sampled sink held its gate on its own 0.61 pF. With 2 fF of stray capacitance from vdda onto hold, the
+   psrr bench read 40.2 dB at 1.167 MHz at slow (schematic sink, OTA and CMFB extracted), against 46 dB, and the
+   column bench moved hold by 2.8 mV for 100 mV of column through the sink's gate-drain capacitance. A 2.4 pF MIM
+   capacitor from hold to vss, five times the gate, brought the same run to 49.2 dB, and the column bench now
+   moves hold by 1.3 mV over a 230 mV line at tt. In the layout the capacitor's vss bottom plate lies between hold's
+   top plate and every device and wire below, and a vss TopMetal2 plane covers it.
+
+Held sink in the block bench that never held
+   The column side bench's held sink first carried 24 nA instead of 4 uA: with sr and amp both low at the
+   operating point, its latch came up holding at whatever hold sat at. The bench now clears the latch with amp
+   until 0.3 us and sets it with sr at 0.5 us, as a line does.
+
 CDS network
 -----------
 
@@ -208,6 +221,26 @@ Coupling between the mirror nodes
    sees twice. A wider pitch did not help, because the via pads faced each other 0.18 um apart. The mirror nodes
    now run on M3 and M4, clear of the M2 tracks.
 
+Top plate lead never drawn
+   The column sink's hold capacitor failed LVS with its top plate on a net of its own: the lead's track was
+   recorded after the script had drawn every track, so it was never drawn. The whole of hold's track is now
+   recorded with its channel, before the tracks are drawn.
+
+Narrow fingers under the row helper
+   The row helper assumed a finger pitch of L + 0.38 um and an active area w high. A finger narrower than 0.3 um
+   has contact pads that push its gate out, so the stubs missed the contacts and the poly contact came 0.04 um
+   from the pads (Gat.d, M1.a). A second row helper takes the column and gate centres from the PCell's own shapes
+   and starts the gate contact at least 0.3 um up; the sink and the bias generator use it.
+
+Slits in a wide TopMetal2 shield
+   The vss TopMetal2 plane over the sink's hold capacitor, 45 um wide, failed Slt.c, because TopMetal2 wider than
+   30 um needs slits. The plane has a 2 um slot down its middle, too narrow for a wire.
+
+Shield vias on the trunk
+   A via of hold's vss shield overlapped the vss trunk's own via where they cross (V2.a), and a bottom-plate via
+   stack past the end of the vss trunk left a lone Metal3 pad (M3.d). The shield leaves out vias within 0.6 um of
+   the trunk, and the stacks sit within it.
+
 Trim and benches
 ----------------
 
@@ -291,6 +324,12 @@ Ripple bench without an operating point at one crossing
    the deck with .option rshunt=1e12 added found every operating point there; it is not in the bench yet, and
    the item stands in the open list as psrr_start_state.
 
+Bench time of the supply and stability benches
+   The psrr bench took 106 s at tt and the stability bench 620 s at slow. With .option rshunt=1e12 they take
+   66 s and 268 s, because each operating point's gmin stepping ends sooner. The psrr figures move by up to 1.2 dB,
+   lower with the shunt, and the phase margins by at most 0.7 deg. The same option found the psrr bench's
+   operating point at every code at ss, -20 C and vddpix 3.6 V, where every method had failed before.
+
 Model and sequencer
 -------------------
 
@@ -332,3 +371,10 @@ Model step run before the dark level
 Sequencer bench parameters
    The sequencer's bench runs the model from a parameter file of its own, which lacked the storage capacitors'
    entries, so the model stopped with a fatal error. The file has them.
+
+A wide line strobe that started two lines
+   The sequencer took line_start as a level, so the clock after a line started took the same strobe as a second
+   request: strobes 1, 2, 5 and 250 clocks wide started 1, 2, 2 and 3 lines. A line now starts on a rising edge of
+   line_start, held for the running line's end when it comes during one. The self-checking bench drives those four
+   widths against a reference that counts rising edges; on the old sequencer it reports 1195 failures. Its request
+   at line clock 1 now merges into the starting strobe, so that case moved to line clock 2.

@@ -16,6 +16,7 @@ POLY, CONT, PSD, NSD, NWELL, SALBLOCK, EXTBLOCK = 5, 6, 14, 7, 31, 28, 111
 METAL = {1: 8, 2: 10, 3: 30, 4: 50, 5: 67}
 VIA = {1: 19, 2: 29, 3: 49, 4: 66}
 TOPVIA1, TOPMETAL1 = 125, 126
+ACTIVE = 1
 TEXT = 25
 
 # Routing grid
@@ -253,3 +254,78 @@ class Block:
         return {net: x_edge + direction * (k + 1) * TRUNK_PITCH for k, net in enumerate(nets)}
 
 
+# Rows of devices of any width, placed from their PCells' own shapes
+
+def outline(pcell):
+    """Centres of a PCell's source and drain columns and of its gates, and its active width, from its own shapes. Mos's
+    pitch is wrong for a finger under 0.3 um, whose contact pads push the gate out."""
+    columns = sorted({round((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2, 3) for p in pcell.polygons
+                      if (p.layer, p.datatype) == (METAL[1], 0)})
+    gates = sorted({round((p.bounding_box()[0][0] + p.bounding_box()[1][0]) / 2, 3) for p in pcell.polygons
+                    if (p.layer, p.datatype) == (POLY, 0)})
+    width = max(p.bounding_box()[1][0] for p in pcell.polygons if (p.layer, p.datatype) == (ACTIVE, 0))
+    return columns, gates, width
+
+
+def devices(block, placed, y0, gate_y, column_y, up=()):
+    """Place (device, x) pairs with their active areas' bottom edge at y0. Tie each gate up to its track in gate_y and
+    each source and drain column down to its track in column_y, or up for the nets in up."""
+    spans = {}
+    for device, x in placed:
+        pcell = block.library.get(device.kind, w=device.w, l=device.l, ng=str(device.ng))
+        block.place(pcell, x, y0)
+        columns, gates, _ = outline(pcell)
+        length = number(device.l)
+
+        # Start the gate contact above the contact pads of a narrow device, which reach 0.3 um
+        top = y0 + max(device.height, 0.30)
+
+        # Tie each gate through a poly contact above the active area
+        for net, offset in zip(device.gates, gates):
+            centre = x + offset
+            half = max(length, 0.30) / 2
+            box(block.cell, POLY, centre - half, top + 0.10, centre + half, top + 0.48)
+            box(block.cell, CONT, centre - 0.08, top + 0.25, centre + 0.08, top + 0.41)
+            vwire(block.cell, 1, centre, top + 0.20, gate_y[net] + VIA_PAD / 2, GATE_STUB)
+            block.landing(centre, gate_y[net], net)
+            spans.setdefault((net, gate_y[net]), []).append(centre)
+
+        # Tie each column to its track, below the row or, for the nets in up, above it
+        for net, offset in zip(device.columns, columns):
+            centre = x + offset
+            if net in up:
+                vwire(block.cell, 1, centre, y0 + device.height - 0.10, gate_y[net] + VIA_PAD / 2, DIFF_STUB)
+                spans.setdefault((net, gate_y[net]), []).append(centre)
+                block.landing(centre, gate_y[net], net)
+            else:
+                vwire(block.cell, 1, centre, column_y[net] - VIA_PAD / 2, y0 + 0.10, DIFF_STUB)
+                spans.setdefault((net, column_y[net]), []).append(centre)
+                block.landing(centre, column_y[net], net)
+    for (net, y), xs in spans.items():
+        block.track(net, y, min(xs), max(xs))
+
+
+def width(block, device):
+    return outline(block.library.get(device.kind, w=device.w, l=device.l, ng=str(device.ng)))[2]
+
+
+def row(block, bottom, placed, gap, gate_nets, column_nets, x_centre):
+    """Block.row for devices of any width, narrow fingers included: a row centred on x_centre, its lowest column track's edge at bottom.
+    Returns the row's top edge."""
+    y0 = bottom + 0.15 + 0.60 + (len(column_nets) - 1) * TRACK_PITCH
+    total = sum(width(block, device) for device in placed) + gap * (len(placed) - 1)
+    x = x_centre - total / 2
+    positions = []
+    for device in placed:
+        positions.append((device, snap(x)))
+        x += width(block, device) + gap
+    top = y0 + max(max(device.height, 0.30) for device in placed)
+    gate_y = {net: top + 0.90 + k * TRACK_PITCH for k, net in enumerate(gate_nets)}
+    column_y = {net: y0 - 0.60 - k * TRACK_PITCH for k, net in enumerate(column_nets)}
+    devices(block, positions, y0, gate_y, column_y)
+
+    # Fill the implant between PMOS devices, whose own pSD leaves gaps under the minimum space
+    if placed[0].kind == "pmos":
+        height = max(device.height for device in placed)
+        box(block.cell, PSD, x_centre - total / 2 - 0.18, y0 - 0.30, x_centre + total / 2 + 0.18, y0 + height + 0.30)
+    return top + 0.90 + (len(gate_nets) - 1) * TRACK_PITCH + TRACK_WIDTH / 2

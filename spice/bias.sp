@@ -33,14 +33,4 @@ XMBNC vbnc vbnc vss vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.087p ad=0.087p ps=1.1
 XMB2 vbpc ibias vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u $ one unit, 1 uA
 XMBPC vbpc vbpc vdda vdda sg13_lv_pmos w=0.3u l=0.7u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u $ 0.13 V above the cascode Vsg, so M5 keeps 4 kT/q
 
-* estimated wire load
-CWIBIAS ibias vss 10f
-CWVBP vbp vss 3f
-CWVBPX vbpx vss 1f
-CWVBNC vbnc vss 5f
-CWVBPC vbpc vss 5f
-CWIREF iref_sink vss 5f
-CWRP rp vss 1f
-CWRG rg vss 1f
-CWRX rx vss 1f
 .ends bias

@@ -32,6 +32,6 @@ XM2 col hold vss vss sg13_hv_nmos w=64u l=4u ng=4 as=13.92p ad=9.28p ps=97.74u p
 * The sink's own gate, 0.61 pF, held alone: 2 fF of stray from vdda took the rejection at 1.167 MHz to 40.2 dB at
 * slow, and the sink's gate-drain capacitance moved it 2.8 mV for 100 mV of column. Five times the gate keeps both
 * a fifth as large.
-XCH hold vss cap_cmim w=40u l=40u $ 2.4 pF, psrr_offnull 49.2 dB at slow with the 2 fF stray
+XCH hold vss cap_cmim w=40u l=40u $ 2.4 pF, five times the sink's gate
 
 .ends colsink
