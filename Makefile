@@ -41,6 +41,9 @@ layout: $(patsubst layout/%.py,build/layout/%.gds,$(LAYOUT_SCRIPTS))
 build/layout/%.gds: layout/%.py layout/rows.py
 	$(PYTHON) $< --out build/layout
 
+# The CDS layout reads its capacitor sizes from its schematic
+build/layout/cds.gds: spice/cds.sp
+
 # Run the whole column at typical and print its gain
 column: all
 	signoff sim signoff/column.toml column --corner tt

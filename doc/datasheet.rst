@@ -81,19 +81,23 @@ passives, vddpix 3.0 V) and fast (ff devices, 1.26 V, 85 C, bcs passives, vddpix
 Phases
 ------
 
-The sequencer starts a line at the clock edge that samples ``line_start``, and between lines it waits with orst
-high. Times are from the start of the line.
+The sequencer starts a line on a rising edge of ``line_start``: at the first clock edge that samples it high after
+an edge that sampled it low, so a strobe of any width is one request. A rising edge during a running line is held
+and starts its line at the edge where the running line ends, and further rising edges in that line merge into
+it. After reset, a ``line_start`` that is already high at the first clock counts as a rising edge. Between lines
+and in reset the sequencer waits with orst and ss high, so that the signal sample's plate follows the column from
+power-up. Times are from the start of the line.
 
-=============  ========================  ========
+=============  ========================  =====================
 phase          on (us)                   off (us)
-=============  ========================  ========
+=============  ========================  =====================
 pixel_reset    0.0                       1.0
 sr             1.2                       2.0
-ss             4.2                       5.0
+ss             4.2, and between lines    5.0, and at 0.0
 orst           7.80 of the line before   5.12
 amp            5.16                      7.84
 out_valid      6.20                      7.76
-=============  ========================  ========
+=============  ========================  =====================
 
 The reset level is sampled when sr falls and the signal level when ss falls, 3.0 us later. amp closes one clock
 after orst opens, and orst closes one clock before amp opens, so the OTA never sits in feedback with floating
@@ -128,7 +132,8 @@ the sink tracks, and the first line needs no extra phase.
 Bias input
 ----------
 
-Feed ibias from its own output of the chip's bias mirror; do not share one line among columns. The weakest source
+Feed ibias from its own output of the chip's bias mirror; do not share one line among columns. ibias must rise
+with vdda at power-up, as a mirror output on vdda does, and not flow ahead of it. The weakest source
 that the macro accepts is one output of a plain, uncascoded sg13_lv_pmos mirror on vdda with L = 1 um (W = 5 um at
 5 uA), which is the source of every bench (``benches/bias_line.sp``). Such an output carries 2.5 nA of ripple at
 1 MHz for 10 mV of ripple on vdda at tt, 3.3 nA at slow and 1.9 nA at fast (an AC run of that mirror into the

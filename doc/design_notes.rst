@@ -141,6 +141,47 @@ Reset crossover above the hold window's
    brings the reset crossover to 15 to 17 MHz and its phase margin to 59.5 deg or more at every corner
    (stability bench).
 
+Top-plate lead short of the plate
+   The CDS capacitors' TopMetal1 leads started 0.2 um inside the MIM, but the kit draws TopMetal1 0.285 um in on a
+   25.77 um capacitor, so the lead floated and LVS failed. The leads now overlap the plate by 0.6 um.
+
+Summing nodes loaded by the top-plate joins
+   TopMetal1 joins over the Metal5 margins of the sample units, and sump's trunk beside rightn's, put 6 to 8 fF on
+   the summing nodes. TopMetal1 stays inside each MIM, the joins run on TopMetal2, and the trunks were reordered.
+
+Unequal unit edges in the capacitor ratio
+   With 12.86 um sample units and 12.86 x 6.35 um feedback units, the extracted CS/Cf read 0.2% low and moved by
+   0.1% over the capacitor corners, because the edge and fringe terms differed. Units of 9.08 um and 9.04 um, eight
+   for each sample capacitor and two for each feedback capacitor, fixed both. Merged Metal5 plates had given the
+   merged units extra fringe, so each unit keeps the kit's own margin and the plates join on Metal4 beneath.
+
+Held reset sample pulled by the signal plate
+   Facing CR and CS plates coupled bottomr to bottoms by 8.5 fF, so the held reset sample moved while ss tracked
+   the column. vss Metal5 shields between the unit columns and separate taps brought it to 0.35 fF.
+
+OTA inputs coupled to the outputs
+   The first extracted CDS lost 6.7% of column gain: the feedback gates' alternating sources and drains, their
+   stubs and a right-plate riser between the storage capacitors coupled each OTA input to its own side's output,
+   and each femtofarad there costs 0.45% of gain and moved the dark level by 14 mV. The OTA inputs now take the
+   nearest tracks, the risers moved out, and a pair of 19.8 um Metal2 wires couples each input to the other side's
+   output. These wires are deliberate coupling that the schematic does not show: if the feedback gates or their
+   tracks change, retune their length, at 0.15% of gain per um.
+
+A block bench that could not see the coupling
+   The first CDS block bench held the OTA inputs with sources and read an AC capacitor ratio, so it could not see
+   the two couplings above. It was replaced by a two-line transfer into an ideal amplifier with a common-mode loop.
+
+First line after power-up with the CDS extracted
+   With the CDS extracted the startup row read 1.73 mV at tt against 1 mV (0.11 mV on its schematic). At power-up
+   the signal plate bottoms floats near 2.55 V, where the column sat while the sink was off, and when ss first
+   closed it fell by about 1.2 V; the 0.35 fF left between the bottom plates, about half of it the short switch's
+   own source and drain, carried that step onto the held reset sample. Three changes were tried, each in the
+   column bench at tt, slow and fast with every block extracted. Closing ss from the start of every line read
+   0.21 mV at tt and 0.10 mV at fast but 8.87 mV at slow, where line 1's column swing came out 2.4 mV larger than
+   line 3's; closing it between lines as well gave the same figures. Closing ss between lines and in reset, with
+   the line's own ss window left at 4.2 to 5.0 us, reads 1.31 mV at tt, 0.46 mV at slow and 0.85 mV at fast, the
+   best of the three, and is in the sequencer. The row stays open with that figure.
+
 Amplifier
 ---------
 

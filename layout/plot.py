@@ -27,13 +27,14 @@ LAYERS = [
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw the OTA and CMFB layouts to a PNG.")
+    parser = argparse.ArgumentParser(description="Draw block layouts side by side to a PNG.")
     parser.add_argument("--gds", default=str(ROOT / "build/layout"))
     parser.add_argument("--out", default=str(ROOT / "doc/ota_layout.png"))
+    parser.add_argument("--cells", nargs="+", default=["ota", "cmfb"])
     args = parser.parse_args()
 
-    cells = ["ota", "cmfb"]
-    figure, axes = plt.subplots(1, len(cells), figsize=(9, 5.6), dpi=110)
+    cells = args.cells
+    figure, axes = plt.subplots(1, len(cells), figsize=(2.4 + 3.3 * len(cells), 5.6), dpi=110)
     for axis, name in zip(axes, cells):
         print(f"plot: {name}", flush=True)
         cell = gdstk.read_gds(str(Path(args.gds) / f"{name}.gds")).top_level()[0].copy(name + "_flat").flatten()

@@ -79,18 +79,20 @@ module sequencer (
     end
 
     // Register the outputs from the next cycle number
+    // Hold ss closed between lines and in reset, so that the signal plate follows the column from power-up and
+    // the first line's signal sample sees the same small step as every later one.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             pixel_reset <= 1'b0;
             sr          <= 1'b0;
-            ss          <= 1'b0;
+            ss          <= 1'b1;
             orst        <= 1'b1;
             amp         <= 1'b0;
             out_valid   <= 1'b0;
         end else if (!running_next) begin
             pixel_reset <= 1'b0;
             sr          <= 1'b0;
-            ss          <= 1'b0;
+            ss          <= 1'b1;
             orst        <= 1'b1;
             amp         <= 1'b0;
             out_valid   <= 1'b0;

@@ -1,7 +1,8 @@
 * CDS sampling network
 
 * Size the feedback caps for CS/Cf = 4 (1 + et) with et = 0.8 %. Retune et here.
-.param cf_w=12.805u cf_l=12.805u
+* Each feedback cap is two units of nearly the sample-cap unit's size, so that their edges scale alike.
+.param cf_w=9.04u cf_l=9.04u
 
 * Offset-storing reset. During orst the OTA sits in unity feedback, outp on inn and outn on inp, and its inputs
 * hold its own input error on the storage caps, whose far plates, the summing nodes, sit at vicm. The sampling caps'
@@ -9,16 +10,32 @@
 * common-mode supply ripple. In amplify the storage caps put the stored error back in series with the inputs.
 .subckt cds col sr srb ss ssb sa sab orst inp inn outp outn vicm vrefp vrefn vdda vddpix vss
 
-* Sample caps, top plates on the summing nodes
-XCR sumn bottomr cap_cmim w=25.77u l=25.77u  $ 1.00 pF at 1.5 fF/um2 plus edge, reset sample
-XCS sump bottoms cap_cmim w=25.77u l=25.77u  $ 1.00 pF, signal sample, same drawing as CR
+* Sample caps, top plates on the summing nodes, eight units each for the common-centroid array
+XCR1 sumn bottomr cap_cmim w=9.08u l=9.08u  $ 1.00 pF in eight units at 1.5 fF/um2 plus edge, reset sample
+XCR2 sumn bottomr cap_cmim w=9.08u l=9.08u  $ unit of CR
+XCR3 sumn bottomr cap_cmim w=9.08u l=9.08u  $ unit of CR
+XCR4 sumn bottomr cap_cmim w=9.08u l=9.08u  $ unit of CR
+XCR5 sumn bottomr cap_cmim w=9.08u l=9.08u  $ unit of CR
+XCR6 sumn bottomr cap_cmim w=9.08u l=9.08u  $ unit of CR
+XCR7 sumn bottomr cap_cmim w=9.08u l=9.08u  $ unit of CR
+XCR8 sumn bottomr cap_cmim w=9.08u l=9.08u  $ unit of CR
+XCS1 sump bottoms cap_cmim w=9.08u l=9.08u  $ 1.00 pF in eight units, signal sample, same drawing as CR
+XCS2 sump bottoms cap_cmim w=9.08u l=9.08u  $ unit of CS
+XCS3 sump bottoms cap_cmim w=9.08u l=9.08u  $ unit of CS
+XCS4 sump bottoms cap_cmim w=9.08u l=9.08u  $ unit of CS
+XCS5 sump bottoms cap_cmim w=9.08u l=9.08u  $ unit of CS
+XCS6 sump bottoms cap_cmim w=9.08u l=9.08u  $ unit of CS
+XCS7 sump bottoms cap_cmim w=9.08u l=9.08u  $ unit of CS
+XCS8 sump bottoms cap_cmim w=9.08u l=9.08u  $ unit of CS
 
 * Feedback caps, right plates on their own nodes
-XCFP sumn rightp cap_cmim w={cf_w} l={cf_l}  $ 0.248 pF, CS/Cf = 4.03 puts the typical trim code mid-range
-XCFN sump rightn cap_cmim w={cf_w} l={cf_l}  $ same drawing as Cf+
+XCFP1 sumn rightp cap_cmim w={cf_w} l={cf_l}  $ 0.248 pF in two units, CS/Cf = 4.03 puts the typical trim code mid-range
+XCFP2 sumn rightp cap_cmim w={cf_w} l={cf_l}  $ unit of Cf+
+XCFN1 sump rightn cap_cmim w={cf_w} l={cf_l}  $ same drawing as Cf+
+XCFN2 sump rightn cap_cmim w={cf_w} l={cf_l}  $ unit of Cf-
 
 * Offset storage caps, summing nodes to the OTA inputs
-XCOSN sumn inn cap_cmim w=25.77u l=25.77u  $ 1.00 pF, seven times the 0.14 pF of OTA input and wiring, so amplify keeps 0.88 of the loop; same drawing as CR
+XCOSN sumn inn cap_cmim w=25.77u l=25.77u  $ 1.00 pF, seven times the 0.14 pF of OTA input and wiring, so amplify keeps 0.88 of the loop; same area as CR
 XCOSP sump inp cap_cmim w=25.77u l=25.77u  $ same drawing as the inn storage cap
 
 * Reset sample switch
@@ -104,26 +121,4 @@ XMKPP loadp joinb vicm vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p
 XMKNN loadn join vicm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ same as the loadp park gate
 XMKNP loadn joinb vicm vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u  $ same as the loadp park gate
 
-* Estimated wire load
-CWCOL col vss 5f
-* Bottom plate loads include about 5 fF of Metal5 plate to substrate.
-CWBOTTOMR bottomr vss 10f
-CWBOTTOMS bottoms vss 10f
-CWINP inp vss 5f
-CWINN inn vss 5f
-CWSUMP sump vss 5f
-CWSUMN sumn vss 5f
-CWOUTP outp vss 5f
-CWOUTN outn vss 5f
-CWRIGHTP rightp vss 3f
-CWRIGHTN rightn vss 3f
-CWLOADP loadp vss 3f
-CWLOADN loadn vss 3f
-CWORSTB orstb vss 2f
-CWDARK dark vss 2f
-CWDARKB darkb vss 3f
-CWORST1 orst1 vss 2f
-CWORST5 orst5 vss 3f
-CWJOIN join vss 2f
-CWJOINB joinb vss 2f
 .ends cds

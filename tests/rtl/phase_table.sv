@@ -14,8 +14,8 @@ package phase_table;
         logic out_valid;
     } phases_t;
 
-    // Hold orst high and every other phase low between lines
-    localparam phases_t IDLE = 6'b000100;
+    // Hold orst and ss high and every other phase low between lines
+    localparam phases_t IDLE = 6'b001100;
 
     // Return the phases at a clock of the line, windows [start, end)
     function automatic phases_t at_clock(int clock);
