@@ -1,11 +1,6 @@
 # Bias generator layout
 
-import argparse
-from pathlib import Path
-
-import gdstk
-
-from rows import Block, Library, Mos, NWELL, ROOT, box, row
+from rows import Block, Mos, NWELL, box, draw, row
 
 PORTS = "ibias vbnc vbpc iref_sink vdda vss".split()
 HALF_WIDTH = 13.0
@@ -81,19 +76,5 @@ def bias(library):
     return block
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Draw the bias generator layout from the kit's PCells.")
-    parser.add_argument("--out", default=str(ROOT / "build/layout"))
-    args = parser.parse_args()
-    out = Path(args.out)
-    (out / "pcells").mkdir(parents=True, exist_ok=True)
-    block = bias(Library(out / "pcells"))
-    gds = gdstk.Library(unit=1e-6, precision=1e-9)
-    gds.add(block.cell, *block.cell.dependencies(True))
-    gds.write_gds(str(out / "bias.gds"))
-    (x0, y0), (x1, y1) = block.cell.bounding_box()
-    print(f"layout: bias {x1 - x0:.1f} x {y1 - y0:.1f} um", flush=True)
-
-
 if __name__ == "__main__":
-    main()
+    draw("Draw the bias generator layout from the kit's PCells.", bias)

@@ -1,13 +1,9 @@
 # CDS network layout
 
-import argparse
 import re
-from pathlib import Path
 
-import gdstk
-
-from rows import (Block, Library, METAL, Mos, NWELL, PSD, ROOT, TOPMETAL1, TOPVIA1, TRACK_PITCH, TRACK_WIDTH,
-                  TRUNK_PITCH, TRUNK_WIDTH, VIA, VIA_PAD, box, hwire, stack, via, vwire)
+from rows import (Block, METAL, Mos, NWELL, PSD, ROOT, TOPMETAL1, TOPVIA1, TRACK_PITCH, TRACK_WIDTH, TRUNK_PITCH,
+                  TRUNK_WIDTH, VIA, VIA_PAD, box, draw, hwire, stack, via, vwire)
 
 TOPVIA2, TOPMETAL2, THICK_OXIDE = 133, 134, 44
 
@@ -418,20 +414,5 @@ def cds(library):
     return block
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Draw the CDS network layout from the kit's PCells.")
-    parser.add_argument("--out", default=str(ROOT / "build/layout"))
-    args = parser.parse_args()
-    out = Path(args.out)
-    (out / "pcells").mkdir(parents=True, exist_ok=True)
-    library = Library(out / "pcells")
-    block = cds(library)
-    gds = gdstk.Library(unit=1e-6, precision=1e-9)
-    gds.add(block.cell, *block.cell.dependencies(True))
-    gds.write_gds(str(out / f"{block.cell.name}.gds"))
-    (x0, y0), (x1, y1) = block.cell.bounding_box()
-    print(f"layout: {block.cell.name} {x1 - x0:.1f} x {y1 - y0:.1f} um", flush=True)
-
-
 if __name__ == "__main__":
-    main()
+    draw("Draw the CDS network layout from the kit's PCells.", cds)

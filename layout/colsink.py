@@ -1,12 +1,7 @@
 # Column sink layout
 
-import argparse
-from pathlib import Path
-
-import gdstk
-
-from rows import (Block, Library, METAL, Mos, NWELL, ROOT, TOPMETAL1, TOPVIA1, TRACK_PITCH, box, devices, label,
-                  outline, row, stack, via, width)
+from rows import (Block, METAL, Mos, NWELL, TOPMETAL1, TOPVIA1, TRACK_PITCH, box, devices, draw, label, outline, row,
+                  stack, via, width)
 
 THICK_OXIDE = 44
 TOPVIA2, TOPMETAL2 = 133, 134
@@ -157,19 +152,5 @@ def colsink(library):
     return block
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Draw the column sink layout from the kit's PCells.")
-    parser.add_argument("--out", default=str(ROOT / "build/layout"))
-    args = parser.parse_args()
-    out = Path(args.out)
-    (out / "pcells").mkdir(parents=True, exist_ok=True)
-    block = colsink(Library(out / "pcells"))
-    gds = gdstk.Library(unit=1e-6, precision=1e-9)
-    gds.add(block.cell, *block.cell.dependencies(True))
-    gds.write_gds(str(out / "colsink.gds"))
-    (x0, y0), (x1, y1) = block.cell.bounding_box()
-    print(f"layout: colsink {x1 - x0:.1f} x {y1 - y0:.1f} um", flush=True)
-
-
 if __name__ == "__main__":
-    main()
+    draw("Draw the column sink layout from the kit's PCells.", colsink)

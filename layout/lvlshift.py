@@ -1,11 +1,6 @@
 # Level shifter layout
 
-import argparse
-from pathlib import Path
-
-import gdstk
-
-from rows import Block, Library, Mos, NWELL, PSD, ROOT, TRACK_PITCH, TRACK_WIDTH, TRUNK_PITCH, box
+from rows import Block, Mos, NWELL, PSD, TRACK_PITCH, TRACK_WIDTH, TRUNK_PITCH, box, draw
 
 THICK_OXIDE = 44
 PORTS = "in out outb vdda vddpix vss".split()
@@ -82,19 +77,5 @@ def lvlshift(library):
     return block
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Draw the level shifter layout from the kit's PCells.")
-    parser.add_argument("--out", default=str(ROOT / "build/layout"))
-    args = parser.parse_args()
-    out = Path(args.out)
-    (out / "pcells").mkdir(parents=True, exist_ok=True)
-    block = lvlshift(Library(out / "pcells"))
-    gds = gdstk.Library(unit=1e-6, precision=1e-9)
-    gds.add(block.cell, *block.cell.dependencies(True))
-    gds.write_gds(str(out / "lvlshift.gds"))
-    (x0, y0), (x1, y1) = block.cell.bounding_box()
-    print(f"layout: lvlshift {x1 - x0:.1f} x {y1 - y0:.1f} um", flush=True)
-
-
 if __name__ == "__main__":
-    main()
+    draw("Draw the level shifter layout from the kit's PCells.", lvlshift)

@@ -1,12 +1,7 @@
 # OTA and CMFB layout
 
-import argparse
-from pathlib import Path
-
-import gdstk
-
-from rows import (Block, CONT, DIFF_STUB, EXTBLOCK, Library, METAL, Mos, NODE_WIDTH, NSD, NWELL, POLY, PSD, ROOT,
-                  SALBLOCK, TOPMETAL1, TOPVIA1, TRACK_PITCH, TRACK_WIDTH, VIA_PAD, box, hwire, stack, via, vwire)
+from rows import (Block, CONT, DIFF_STUB, EXTBLOCK, METAL, Mos, NODE_WIDTH, NSD, NWELL, POLY, PSD, SALBLOCK, TOPMETAL1,
+                  TOPVIA1, TRACK_PITCH, TRACK_WIDTH, VIA_PAD, box, draw, hwire, stack, via, vwire)
 
 # The mirror nodes run on M3, clear of the M2 tracks, and their trunks are the innermost.
 UPPER = {"da", "db"}
@@ -395,21 +390,5 @@ def cmfb(library):
     return block
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Draw the OTA and CMFB layouts from the kit's PCells.")
-    parser.add_argument("--out", default=str(ROOT / "build/layout"))
-    args = parser.parse_args()
-    out = Path(args.out)
-    (out / "pcells").mkdir(parents=True, exist_ok=True)
-    library = Library(out / "pcells")
-    for build in (ota, cmfb):
-        block = build(library)
-        gds = gdstk.Library(unit=1e-6, precision=1e-9)
-        gds.add(block.cell, *block.cell.dependencies(True))
-        gds.write_gds(str(out / f"{block.cell.name}.gds"))
-        (x0, y0), (x1, y1) = block.cell.bounding_box()
-        print(f"layout: {block.cell.name} {x1 - x0:.1f} x {y1 - y0:.1f} um", flush=True)
-
-
 if __name__ == "__main__":
-    main()
+    draw("Draw the OTA and CMFB layouts from the kit's PCells.", ota, cmfb)

@@ -1,5 +1,6 @@
 # Layout rows and tracks
 
+import argparse
 import json
 import os
 import subprocess
@@ -329,3 +330,20 @@ def row(block, bottom, placed, gap, gate_nets, column_nets, x_centre):
         height = max(device.height for device in placed)
         box(block.cell, PSD, x_centre - total / 2 - 0.18, y0 - 0.30, x_centre + total / 2 + 0.18, y0 + height + 0.30)
     return top + 0.90 + (len(gate_nets) - 1) * TRACK_PITCH + TRACK_WIDTH / 2
+
+
+def draw(description, *builders):
+    """Command line of a layout script: build each block from the kit's PCells and write it to --out as CELL.gds."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--out", default=str(ROOT / "build/layout"))
+    args = parser.parse_args()
+    out = Path(args.out)
+    (out / "pcells").mkdir(parents=True, exist_ok=True)
+    library = Library(out / "pcells")
+    for build in builders:
+        block = build(library)
+        gds = gdstk.Library(unit=1e-6, precision=1e-9)
+        gds.add(block.cell, *block.cell.dependencies(True))
+        gds.write_gds(str(out / f"{block.cell.name}.gds"))
+        (x0, y0), (x1, y1) = block.cell.bounding_box()
+        print(f"layout: {block.cell.name} {x1 - x0:.1f} x {y1 - y0:.1f} um", flush=True)
