@@ -261,3 +261,64 @@ concern the drawn macro, which is not built yet.
        (``benches/bias_line.sp``), and the datasheet names it as the weakest source that the macro accepts.
      - psrr bench and every other bench; the mirror's output carries 2.5 nA of 1 MHz ripple for 10 mV on vdda at tt
        (an AC run of the mirror into the bias block).
+
+Review of the sampled sink and the offset-storing reset
+-------------------------------------------------------
+
+The findings W1 to W4 of the document "Design review", section "Review of the sampled sink and the offset-storing
+reset", and V5 of its section "Review of the plan for the hard macro", are entered here under the project's own
+ids. Unless another run is named, figures come from the run of ``.ci/run`` on a clean clone of commit CICOMMIT,
+with every leaf block simulated from its extracted layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering bench or run
+   * - N1 (W1)
+     - The sink's held gate was its own 0.61 pF of gate capacitance: 2 fF of stray from vdda onto hold took
+       psrr_offnull to 40.1 dB at slow and 40.3 dB at the ss, bcs, cold, low-supply crossing.
+     - Breaks psrr_offnull once drawn
+     - A 2.4 pF MIM capacitor from hold to vss, five times the gate. In the drawn sink its vss bottom plate lies
+       between hold's top plate and every device and wire below, a vss TopMetal2 plane covers it, and hold's
+       track runs between vss tracks under a vss Metal3 strip. The psrr bench carries 2 fF from vdda onto hold
+       beside the two earlier allowances. The planted fault sink_hold_capacitor_left_out removes the capacitor
+       from schematic and layout alike.
+     - psrr bench with the three strays: PSRRFIG. Crossings record: CROSSFIG. The extracted sink has 0.03 fF
+       from hold to vdda, flag and flagb together (``signoff run /tmp`` copy of the analog configuration, extracted
+       netlist). The planted fault is caught by psrr_offnull in CI.
+   * - N2 (W2)
+     - The held gate followed the column through the sink's gate-drain capacitance, 2.8 mV for 100 mV of column at
+       tt, so the sink's output conductance rose to about 2 uS over the hold.
+     - Column swing and column-to-column gain spread
+     - The same hold capacitor shrinks the movement five times.
+     - column bench, figure hold_move_mv over the 230 mV line 4: HOLDFIG. colside bench, run by hand with
+       ``signoff sim signoff/column.toml colside``: the sink's output resistance over the hold ROUTFIG.
+   * - N3 (W3)
+     - Strobes of line_start 1, 2, 5 and 250 clocks wide started 1, 2, 2 and 3 lines.
+     - Extra lines, a second pixel reset of the same row
+     - A line starts on a rising edge of line_start, and one rising edge during a running line is held for its
+       end. The datasheet states the rule.
+     - sequencer bench: strobes 1, 2, 5 and 250 clocks wide and a wide strobe that rises during a line, against a
+       reference that counts rising edges, 0 failures; the sequencer before the fix reads 1195 failures in the
+       same bench.
+   * - N4 (W4)
+     - The hold latch's power-up state was shown for one fast vdda ramp only.
+     - First line after power-up unproven for slow supply ramps
+     - No circuit change. The datasheet states that ibias must rise with vdda.
+     - powerup bench, the project's row power_up_tracking: vdda ramps of 50 us, 1 ms and 10 ms, ibias from the
+       plain PMOS bias line, 16 samples at tt, slow and fast: no sample ends with hold more than 50 mV from its
+       reference. A run with sr forced high early in the ramp reads all three ramps holding, so the figure sees a
+       held latch.
+   * - N5 (V5)
+     - An analog configuration of the strip alone could not run its LVS, and the new blocks had no drc or lvs
+       home.
+     - Blocks the landing
+     - signoff/macro.toml lists every drawn leaf cell, ota, cmfb, lvlshift, colsink, bias and cds, with drc, lvs,
+       pex and one short row on each block, and takes over from the OTA's own configuration. The strip and the
+       cell of two strips join it in the next piece of work; the open item macro_strip carries them.
+     - ``signoff run signoff/macro.toml`` in CI: MACROFIG.

@@ -128,16 +128,18 @@ on the pending list, `signoff/pending`.
 
 | configuration | what it judges |
 |---|---|
-| `signoff/column.toml` | every row of the specification through `signoff/column.limits.toml`, an exact copy of the locked limits that `signoff lock` checks, and the rows of the project's own; the OTA and CMFB come from their extracted layouts, every other block from its schematic |
-| `signoff/ota.toml` | DRC, LVS and extraction of the OTA and CMFB layouts, and one row on each block alone |
+| `signoff/column.toml` | every row of the specification through `signoff/column.limits.toml`, an exact copy of the locked limits that `signoff lock` checks, and the rows of the project's own; every block of the macro comes from its extracted layout, and only the bench pixel from its schematic |
+| `signoff/macro.toml` | DRC, LVS and extraction of the six drawn blocks (ota, cmfb, lvlshift, colsink, bias, cds), and one row on each block alone |
 
 Each configuration also plants a fault in a copy of the project and checks that it is caught:
 
 | fault | slip | caught by |
 |---|---|---|
-| `tests/faults/sink_track_switch_on_flagb.patch` | the column sink's track switch PMOS takes its gate from the hold latch's other output, so the sink tracks its reference through both samples | the row psrr_offnull |
+| `tests/faults/sink_track_switch_on_flagb.patch` | the column sink's track switch PMOS takes its gate from the hold latch's other output, in schematic and layout alike, so the sink tracks its reference through both samples | the row psrr_offnull |
+| `tests/faults/sink_hold_capacitor_left_out.patch` | the column sink's hold capacitor left out of schematic and layout alike | the row psrr_offnull |
 | `tests/faults/ota_input_gate_swapped.patch` | one input-pair finger's gate strapped to the other input in the layout script | LVS |
-| `tests/faults/feedback_cap_small.patch` | both feedback capacitors drawn 2% small | the row trim_on_model |
+| `tests/faults/lvlshift_load_gate_on_own_drain.patch` | a level shifter's cross-coupled load with its gate on its own drain in the layout script | LVS |
+| `tests/faults/feedback_cap_small.patch` | both feedback capacitors drawn 2% small, schematic and layout | the row trim_on_model |
 | `tests/faults/amp_one_clock_early.patch` | amp rises one clock before orst falls | the row sequencer_bench |
 
 ## Pins
@@ -161,17 +163,18 @@ disturbed: in the column bench the line after a 2x over-range line reads the sam
 within 0.026 mV at tt and 0.031 mV at worst, at fast (first_error_mv of the column bench, OTA and CMFB
 extracted, `signoff run signoff/column.toml` in `.ci/run` of commit d4d469d).
 
-The sequencer (`rtl/sequencer.sv`) makes the phases from the 25 MHz clock. A line starts at the clock edge that
-samples `line_start`, and between lines the sequencer waits with orst high. A `line_start` that arrives while a
-line runs is held, and its line starts on the edge where the running line ends, 200 clocks after that line's
-start. More requests during the same line merge into the held one, so the hold windows never break. Its `out_valid` output falls one clock
+The sequencer (`rtl/sequencer.sv`) makes the phases from the 25 MHz clock. A line starts on a rising edge of
+`line_start`, so a strobe of any width is one request, and between lines the sequencer waits with orst and ss
+high. A rising edge that arrives while a line runs is held, and its line starts on the edge where the running line
+ends, 200 clocks after that line's start. More rising edges during the same line merge into the held one, so the
+hold windows never break. Its `out_valid` output falls one clock
 before orst rises and resets the outputs, so that a next stage samples while the output is valid.
 
 | phase | on (us) | off (us) |
 |---|---|---|
 | pixel_reset | 0.0 | 1.0 |
 | sr | 1.2 | 2.0 |
-| ss | 4.2 | 5.0 |
+| ss | 4.2, and between lines | 5.0, and at 0.0 |
 | orst | 7.80 of the line before | 5.12 |
 | amp | 5.16 | 7.84 |
 | out_valid | 6.20 | 7.76 |
@@ -182,7 +185,7 @@ before orst rises and resets the outputs, so that a next stage samples while the
 |---|---|
 | spice/ | one hand-written subcircuit a block, and `column.sp`, the macro |
 | benches/ | ngspice decks of the benches |
-| layout/ | `ota.py`, the gdstk script that draws the OTA and CMFB from the kit's PCells into build/layout/, and `plot.py`, which draws doc/ota_layout.png from them |
+| layout/ | one gdstk script a block that draws it from the kit's PCells into build/layout/ (`ota.py` draws the OTA and the CMFB; `lvlshift.py`, `colsink.py`, `bias.py`, `cds.py`), `rows.py`, their shared rows and tracks, and `plot.py`, which draws doc/ota_layout.png and doc/blocks_layout.png from them |
 | rtl/ | the sequencer and its co-simulation wrapper |
 | model/ | `column_model.sv`, the real-number model of the column, and the testbench that the model bench runs on the sequencer's phases |
 | flow/ | `flow.py`, the sequencer's run of the kit's OpenROAD flow, with its configuration, constraints and final STA |
