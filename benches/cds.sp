@@ -69,19 +69,30 @@ Btemperature temperature 0 v=temper
 .control
 set num_threads=1
 
-* Read on-resistance with both sample switches closed
+* Read on-resistance with both sample switches closed, as the real part of the impedance from the column to each
+* held summing node at 10 MHz, where 1 pF is 16 kOhm. Node currents work on an extracted netlist; device
+* conductances do not.
 op
-let ron_sr_low_kohm = 1/(@n.xcheck.xmsrn.nsg13_hv_nmos[gds] + @n.xcheck.xmsrp.nsg13_hv_pmos[gds])/1k
-let ron_ss_low_kohm = 1/(@n.xcheck.xmssn.nsg13_hv_nmos[gds] + @n.xcheck.xmssp.nsg13_hv_pmos[gds])/1k
-print ron_sr_low_kohm ron_ss_low_kohm
 let kelvin = v(temperature) + 273.15
 set kelvin = "$&kelvin"
+let pixel_supply = v(vddpix)
+set pixel_supply = "$&pixel_supply"
+ac lin 1 10meg 10meg
+let ron_sr_low_kohm = real(1/i(vsumncheck))/1k
+let ron_ss_low_kohm = real(1/i(vsumpcheck))/1k
+print ron_sr_low_kohm ron_ss_low_kohm
 alter vcolcheck dc = 2.0
-op
-let ron_sr_high_kohm = 1/(@n.xcheck.xmsrn.nsg13_hv_nmos[gds] + @n.xcheck.xmsrp.nsg13_hv_pmos[gds])/1k
-let ron_ss_high_kohm = 1/(@n.xcheck.xmssn.nsg13_hv_nmos[gds] + @n.xcheck.xmssp.nsg13_hv_pmos[gds])/1k
-let ron_nmos_high_kohm = 1/@n.xcheck.xmsrn.nsg13_hv_nmos[gds]/1k
-print ron_sr_high_kohm ron_ss_high_kohm ron_nmos_high_kohm
+ac lin 1 10meg 10meg
+let ron_sr_high_kohm = real(1/i(vsumncheck))/1k
+let ron_ss_high_kohm = real(1/i(vsumpcheck))/1k
+print ron_sr_high_kohm ron_ss_high_kohm
+
+* Turn the reset switch's PMOS off for its NMOS alone
+alter vsrbcheck dc = $pixel_supply
+ac lin 1 10meg 10meg
+let ron_nmos_high_kohm = real(1/i(vsumncheck))/1k
+print ron_nmos_high_kohm
+alter vsrbcheck dc = 0
 
 * Read the sample caps from the column
 alter vcolcheck dc = 1.0

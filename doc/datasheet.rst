@@ -129,6 +129,14 @@ it carries one current through both samples, and ripple that its reference picks
 input cancels in the difference. A latch set by sr and cleared by amp makes the hold; it powers up cleared, so
 the sink tracks, and the first line needs no extra phase.
 
+The held gate carries a 2.4 pF MIM capacitor to vss, five times the sink's own gate. In the layout its vss bottom
+plate lies between hold and every device and wire below, and a vss TopMetal2 plane covers it, so wires above the
+macro cannot reach it. Over the 230 mV line 4 of the column bench the held gate moves 1.17 mV at tt, 1.07 mV at
+slow and 1.31 mV at fast between the two samples (figure hold_move_mv of the column bench in the CI run above,
+every block extracted). The sink's output resistance over the hold is 1.8 MOhm at tt and at slow, against 5.9 and
+5.2 MOhm while it tracks (colside bench, ``signoff sim signoff/column.toml colside``, schematic sink before it
+was drawn).
+
 Bias input
 ----------
 
@@ -145,11 +153,11 @@ References
 The macro does not reject ripple or noise on its references. vrefp - vrefn is stored on the feedback capacitors as
 the dark level once a line, and vicm is sampled on both sampling capacitors' top plates, at the reset sample and
 at the signal sample 3.0 us later. The references are shared by every column, so their ripple and noise are the
-same on every column of a line and show as row banding, not as random noise. The psrr bench prints their
-input-referred errors as figures of their own, with no row:
+same on every column of a line and show as row banding, not as random noise. The psrr_references bench, which
+runs outside CI, prints their input-referred errors as figures of their own, with no row:
 
 =================================  ===============================  =====================================
-reference ripple, 10 mV            input-referred error             figure of the psrr bench
+reference ripple, 10 mV            input-referred error             figure of the bench
 =================================  ===============================  =====================================
 vrefp - vrefn, 1 MHz               2.44 to 2.45 mV (12.2 dB)        reference_error_uv, reference_db
 vicm, 1.167 MHz                    18.6 to 19.0 mV (-5.4 to -5.6    vicm_error_uv, vicm_db
@@ -161,15 +169,16 @@ vrefp - vrefn is a quarter of its ripple, because it is sampled once and divided
 the difference of its two samples, 3.0 us apart, which at 1.167 MHz, the comb's peak, is about twice the ripple.
 
 For the 46 dB rows, 10 mV of vdda ripple may leave 50 uV at the input. The macro's own worst figure at 1.167 MHz
-leaves 32.7 uV (slow, code 0), so 17 uV remain for the references. Keep the ripple of vrefp - vrefn under 70 uV
-peak and that of vicm under 9 uV peak, each taken alone; with no ripple on vdda, 200 uV and 26 uV.
+leaves 29.3 uV (fast, code 0, in the CI run of commit 04814cc), so 20.7 uV remain for the references. Keep the
+ripple of vrefp - vrefn under 80 uV peak and that of vicm under 10 uV peak, each taken alone; with no ripple on
+vdda, 200 uV and 26 uV.
 
-For the noise row, 600 uV rms at the column, the macro's own estimate is 578 uV at tt and 595 uV at fast, so
-160 uV and 77 uV rms remain. Noise of vrefp - vrefn reaches the input at a quarter of its rms, and white noise of
-vicm at about 1.4 times its rms, because its two samples are independent. At fast, keep the sampled noise of
-vrefp - vrefn under 300 uV rms, or that of vicm under 54 uV rms, each taken alone, in the band that the reset and
-summing-node gates pass, tens of MHz. These limits are worked out from the figures above; no bench runs noise on
-the references.
+For the noise row, 600 uV rms at the column, the macro's own estimate is 487 uV at tt and 519 uV at fast in the
+same run, so 350 uV and 301 uV rms remain. Noise of vrefp - vrefn reaches the input at a quarter of its rms, and
+white noise of vicm at about 1.4 times its rms, because its two samples are independent. At fast, keep the sampled
+noise of vrefp - vrefn under 1.2 mV rms, or that of vicm under 210 uV rms, each taken alone, in the band that the
+reset and summing-node gates pass, tens of MHz. These limits are worked out from the figures above; no bench runs
+noise on the references.
 
 Over-range input
 ----------------
@@ -265,12 +274,14 @@ come from ``make model-records``.
 Results
 -------
 
-Every figure below comes from one run, ``.ci/run`` on a clean clone of commit d4d469d, which ran ``signoff run
-signoff/column.toml`` and ``signoff run signoff/ota.toml``; both read SIGNOFF PASS. In every bench the OTA and
-CMFB are simulated from their extracted layouts (``layout/ota.py``, extracted by Magic with capacitance only) and
-every other block from its schematic with estimated wire loads. The sequencer runs as its RTL in Icarus Verilog
-inside the column bench. The worst figure is taken over the corners tt, slow and fast, and the column Corner names
-where it lies. Rows marked (own) are the project's own, and rows marked (stretch) gate nothing.
+Every figure below comes from one run, ``.ci/run`` on a clean clone of commit 04814cc, which ran ``signoff run
+signoff/column.toml`` and ``signoff run signoff/macro.toml``. macro.toml read SIGNOFF PASS; column.toml read
+SIGNOFF FAIL, with two rows missed that now stand in the open list (see "What is not met"). In every bench the OTA,
+CMFB, level shifter, column sink, bias and CDS network are simulated from their extracted layouts (the scripts
+under layout/, extracted by Magic with capacitance only); the bench pixel is a schematic, and the wiring between
+the blocks is not drawn yet. The sequencer runs as its RTL in Icarus Verilog inside the column bench. The worst
+figure is taken over the corners tt, slow and fast, and the column Corner names where it lies. Rows marked (own)
+are the project's own, and rows marked (stretch) gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -284,32 +295,32 @@ where it lies. Rows marked (own) are the project's own, and rows marked (stretch
      - Source
    * - column gain, whole column at typical, code 4
      - 3.90 to 4.10
-     - 3.999
+     - 3.997
      - tt
      - column
      - extracted
    * - column gain, whole column, code 4
      - 3.80 to 4.20
-     - 3.977
+     - 3.974
      - fast
      - column
      - extracted
-   * - first line after power-up, and the line after a 2x over-range line, against the same level later
+   * - first line after power-up against the same level two lines later
      - at most 1 mV
-     - 0.031 mV
-     - fast
+     - 1.31 mV, missed
+     - tt
      - column
      - extracted
    * - open-loop differential DC gain at the trimmed code
      - at least 50 dB
-     - 53.8 dB
+     - 52.7 dB
      - fast
      - trim
      - extracted
    * - column gain error after trim
      - within 0.75%
-     - -0.295%
-     - fast
+     - 0.132%
+     - slow
      - trim
      - extracted
    * - local loop gain gm23/gm3, largest over codes
@@ -320,49 +331,49 @@ where it lies. Rows marked (own) are the project's own, and rows marked (stretch
      - extracted
    * - phase margin, differential, amplify phase, smallest over codes
      - at least 55 deg
-     - 76.4 deg
+     - 76.6 deg
      - slow
      - stability
      - extracted
    * - phase margin, common mode, amplify phase, smallest over codes
      - at least 55 deg
-     - 75.0 deg
+     - 75.5 deg
      - fast
      - stability
      - extracted
    * - settling to 0.1% of a 1 V step into 1 pF, slowest code
      - at most 1000 ns
-     - 332 ns
-     - slow
+     - 362 ns
+     - fast
      - settle
      - extracted
    * - input-referred rejection of 1 MHz ripple on vdda, whole sampling cycles
      - at least 46 dB
-     - 51.9 dB
+     - 53.8 dB
      - slow
      - psrr
      - extracted
    * - the same over 16 mismatch samples
      - at least 46 dB
-     - 52.1 dB
-     - tt, sample 3
+     - 51.2 dB
+     - tt, sample 8
      - psrr
      - extracted
    * - power, both supplies and the bias input
      - at most 160 uW
-     - 69.1 uW
+     - 69.4 uW
      - tt
      - column
      - extracted
    * - model column gain against the transistor column's at the same code
      - at most 0.3%
-     - 0.016%
-     - slow
+     - 0.460%, missed
+     - fast
      - model
      - model
    * - gain error after the trim search run on the model
      - within 0.75%
-     - -0.300%
+     - -0.346%
      - fast
      - model
      - model
@@ -386,109 +397,146 @@ where it lies. Rows marked (own) are the project's own, and rows marked (stretch
      - routed
    * - setup slack, slow and fast corners, 5% derate
      - at least 0 ns
-     - 30.15 ns
+     - 30.19 ns
      - slow
      - flow
      - routed
    * - hold slack, slow and fast corners, 5% derate
      - at least 0 ns
-     - 0.154 ns
+     - 0.144 ns
      - fast
      - flow
      - routed
    * - noise referred to the column line, a .noise estimate with the reset's stored noise (stretch)
      - at most 600 uV
-     - 595 uV
+     - 519 uV
      - fast
      - noise
      - extracted
    * - output offset sigma, untrimmed, 16 samples (stretch)
      - at most 3 mV
-     - 0.526 mV
+     - 0.483 mV
      - tt
      - offset
      - extracted
    * - gain error after trim at 85 C and 1.14 V (own)
      - within 0.75%
-     - -0.383%
+     - -0.154%
      - fast
      - trim
      - extracted
    * - DC gain at the trimmed code at 85 C and 1.14 V (own)
      - at least 50 dB
-     - 52.95 dB
-     - tt
+     - 52.26 dB
+     - fast
      - trim
      - extracted
    * - output common-mode excursion during the step, every code (own)
      - at most 50 mV
-     - 36.3 mV
+     - 34.6 mV
      - slow
      - settle
      - extracted
    * - differential phase margin in the one-clock hold windows, code 7 (own)
      - at least 45 deg
-     - 50.2 deg
+     - 53.9 deg
      - slow
      - stability
      - extracted
    * - differential phase margin of the offset-storing reset, smallest over codes (own)
      - at least 45 deg
-     - 59.5 deg
-     - fast
+     - 57.8 deg
+     - slow
      - stability
      - extracted
    * - reset settled before the next reset sample, from amp's end (own)
      - at most 2160 ns
-     - 1631 ns
+     - 1644 ns
      - slow
      - settle
      - extracted
    * - loop gain at code 7, geometric mean of both sides, 16 samples (own)
      - at most 0.9
-     - 0.786
-     - tt, sample 10
+     - 0.771
+     - tt, sample 13
      - loopgain
      - extracted
    * - rejection of ripple at 1.167 MHz, the CDS comb's peak (own)
      - at least 46 dB
-     - 49.7 dB
-     - slow
+     - 50.7 dB
+     - fast
      - psrr
      - extracted
-   * - OTA open-loop DC gain at code 7, OTA alone (own, ``signoff/ota.toml``)
+   * - vdda ramps after which the sink's hold ends off its reference, 16 samples at each corner (own)
+     - 0
+     - 0
+     - every sample
+     - powerup
+     - extracted
+   * - OTA open-loop DC gain at code 7, OTA alone (own, ``signoff/macro.toml``)
      - at least 50 dB
      - 54.9 dB
      - fast
      - core
      - extracted
-   * - CMFB common-mode loop phase margin, CMFB alone (own, ``signoff/ota.toml``)
+   * - CMFB common-mode loop phase margin, CMFB alone (own, ``signoff/macro.toml``)
      - at least 55 deg
-     - 76.0 deg
+     - 76.1 deg
      - fast
      - core
      - extracted
+   * - level shifter's slowest edge into one sampling switch (own, ``signoff/macro.toml``)
+     - at most 4 ns
+     - 0.878 ns
+     - slow
+     - lvlshift_block
+     - extracted
+   * - held gate's step per step of vdda, sink alone (own, ``signoff/macro.toml``)
+     - at most 300 ppm
+     - 71 ppm
+     - fast
+     - colsink_block
+     - extracted
+   * - sink reference current, bias alone (own, ``signoff/macro.toml``)
+     - 0.95 to 1.05 uA
+     - 0.983 uA
+     - tt
+     - bias_block
+     - extracted
+   * - CDS transfer into an ideal amplifier, CDS alone (own, ``signoff/macro.toml``)
+     - 4.031 to 4.039
+     - 4.038
+     - fast
+     - cds_block
+     - extracted
 
-In the Source column, extracted means the OTA and CMFB from their extracted layouts and the other blocks from
-their schematics. Model means the real-number model with parameters from block runs of those netlists at the
+In the Source column, extracted means every block of the macro from its extracted layout and the bench pixel from
+its schematic. Model means the real-number model with parameters from block runs of those netlists at the
 same corner, compared with the transistor column at the code that the search on the model picks. RTL means the
 sequencer's SystemVerilog in Icarus, and routed means the sequencer's layout from the kit's OpenROAD flow, timed
 with its extracted parasitics at the kit's slow and fast standard-cell corners. The noise figure is an estimate from
 ``.noise``, because ngspice has no periodic noise analysis. It adds in power the noise sampled with each of the two
 pixel levels, the noise that the offset-storing reset leaves on the storage capacitors and the feedback
 capacitors' plates, and the amplify phase's noise, each taken from its own configuration. At fast these are
-189 uV each sample, 503 uV and 172 uV; the reset's share dominates.
+149 uV each sample, 442 uV and 172 uV; the reset's share dominates.
 
-The offset row's figure is the sigma at code 7; at code 0 the same 16 samples give 1.09 mV. Their means, 3.1 mV at
-code 7 and 7.4 mV at code 0, are a fixed shift of the dark level by the finite-gain error, the same at every column.
+The offset row's figure is the sigma at code 7; at code 0 the same 16 samples give 0.82 mV. Their means, 1.75 mV
+at code 7 and 6.55 mV at code 0, are a fixed shift of the dark level by the finite-gain error, the same at every
+column.
 
-The OTA and CMFB layouts pass the kit's DRC, LVS and extraction in ``signoff run signoff/ota.toml``. The OTA is
-57 um by 85 um and the CMFB 70 um by 78 um.
+The six drawn blocks pass the kit's DRC, LVS and extraction in ``signoff run signoff/macro.toml``. The OTA is
+57 um by 85 um, the CMFB 70 um by 78 um, the CDS network 68 um by 178 um, the column sink 45 um by 41 um, the bias
+36 um by 39 um and one level shifter 8 um by 20 um, so every block fits the CMFB's 70.4 um width.
 
 .. figure:: ota_layout.png
 
    OTA (left) and CMFB (right) as drawn by ``layout/ota.py``, plotted by ``layout/plot.py`` from the layouts in
    build/layout/.
+
+.. figure:: blocks_layout.png
+
+   Column sink, level shifter, CDS network and bias as drawn by ``layout/colsink.py``, ``layout/lvlshift.py``,
+   ``layout/cds.py`` and ``layout/bias.py``, plotted by ``layout/plot.py --cells colsink lvlshift cds bias``.
 
 Curves
 ------
@@ -596,12 +644,15 @@ The open items stand in ``signoff/pending``, which CI prints.
 =====================================  ====================================================================
 item                                   figure and reason
 =====================================  ====================================================================
-CI wall time                           46.0 minutes on 8 cores for ``.ci/run`` on a clean clone of commit
-                                       d4d469d, against a 30-minute aim; the offset-storing reset made the
-                                       stability, trim, settle and psrr benches slower.
-ripple bench at one crossing           At ss, -20 C and vddpix 3.6 V the psrr bench finds no operating point
-                                       at code 7 in the crossings record of commit d4d469d; code 0 reads
-                                       49.3 dB at 1.167 MHz there.
+first line after power-up (startup)    With every block extracted, the first line after power-up misses the
+                                       same level two lines later by 1.31 mV at tt, 0.46 mV at slow and
+                                       0.85 mV at fast, against 1 mV: the signal plate's power-up level
+                                       reaches the held reset sample through 0.35 fF between the bottom
+                                       plates. Three attempts are recorded in the design notes. Discard the
+                                       first line after power-up if you need it within 1 mV.
+strip                                  The strip, the cell of two strips and the strip's LEF are not drawn
+                                       yet, so the wiring between the blocks is estimated and the ripple
+                                       bench carries three stray allowances.
 =====================================  ====================================================================
 
 Running the figures again
@@ -610,11 +661,13 @@ Running the figures again
 ===============================================================  ==================================================
 command                                                          what it gives
 ===============================================================  ==================================================
-``signoff run signoff/column.toml``                              every row of the results table but the two of the
-                                                                 OTA and CMFB alone
-``signoff run signoff/ota.toml``                                 DRC, LVS, extraction and the rows of the OTA and
-                                                                 CMFB alone
-``signoff sim signoff/ota.toml ota_figures --corner tt``         the OTA's own figures
+``signoff run signoff/column.toml``                              every row of the results table but those of the
+                                                                 blocks alone
+``signoff run signoff/macro.toml``                               DRC, LVS, extraction and the rows of the six
+                                                                 drawn blocks alone
+``signoff sim signoff/macro.toml ota_figures --corner tt``       the OTA's own figures
+``signoff sim signoff/column.toml psrr_references --corner tt``  the reference ripple figures
+``signoff sim signoff/column.toml colside --corner tt``          the column sink's output resistance
 ``signoff sim signoff/column.toml BENCH --corner tt``             one bench at one corner
 ``make datasheet-plots``                                         the curves of this datasheet
 ``make model-records``                                           the model bench at tt, slow and fast, and the

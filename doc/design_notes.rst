@@ -101,7 +101,7 @@ Held gate on the sink's own gate capacitance
    psrr bench read 40.2 dB at 1.167 MHz at slow (schematic sink, OTA and CMFB extracted), against 46 dB, and the
    column bench moved hold by 2.8 mV for 100 mV of column through the sink's gate-drain capacitance. A 2.4 pF MIM
    capacitor from hold to vss, five times the gate, brought the same run to 49.2 dB, and the column bench now
-   moves hold by 1.3 mV over a 230 mV line at tt. In the layout the capacitor's vss bottom plate lies between hold's
+   moves hold by 1.17 mV over a 230 mV line at tt, every block extracted. In the layout the capacitor's vss bottom plate lies between hold's
    top plate and every device and wire below, and a vss TopMetal2 plane covers it.
 
 Held sink in the block bench that never held
@@ -419,3 +419,10 @@ A wide line strobe that started two lines
    line_start, held for the running line's end when it comes during one. The self-checking bench drives those four
    widths against a reference that counts rising edges; on the old sequencer it reports 1195 failures. Its request
    at line clock 1 now merges into the starting strobe, so that case moved to line clock 2.
+
+Model gain with the CDS extracted
+   In the CI run of commit 04814cc, the first with the CDS extracted, the model read the column gain 0.46% below
+   the transistor column at fast (3.986 against 4.005 at code 6), against 0.09% at tt and 0.07% at slow. The
+   drawn CDS couples each OTA input to both outputs, through the feedback gates and through the neutralizing
+   wires, and the model's capacitance runs hold the outputs still, so they count that coupling as capacitance to
+   ground. This is the suspected cause and has not been tested; the row model_agreement stands open.

@@ -267,7 +267,7 @@ Review of the sampled sink and the offset-storing reset
 
 The findings W1 to W4 of the document "Design review", section "Review of the sampled sink and the offset-storing
 reset", and V5 of its section "Review of the plan for the hard macro", are entered here under the project's own
-ids. Unless another run is named, figures come from the run of ``.ci/run`` on a clean clone of commit CICOMMIT,
+ids. Unless another run is named, figures come from the run of ``.ci/run`` on a clean clone of commit 04814cc,
 with every leaf block simulated from its extracted layout.
 
 .. list-table::
@@ -288,16 +288,16 @@ with every leaf block simulated from its extracted layout.
        track runs between vss tracks under a vss Metal3 strip. The psrr bench carries 2 fF from vdda onto hold
        beside the two earlier allowances. The planted fault sink_hold_capacitor_left_out removes the capacitor
        from schematic and layout alike.
-     - psrr bench with the three strays: PSRRFIG. Crossings record: CROSSFIG. The extracted sink has 0.03 fF
-       from hold to vdda, flag and flagb together (``signoff run /tmp`` copy of the analog configuration, extracted
-       netlist). The planted fault is caught by psrr_offnull in CI.
+     - psrr bench with the three strays: psrr_offnull 50.8 dB tt, 52.0 dB slow, 50.7 dB fast; psrr 53.8 dB (slow); psrr_mismatch 51.2 dB (tt, sample 8). Crossings record: psrr_offnull 50.2 dB at slow_bcs_cold_low_supply and 50.1 dB at slow_cold_high_pixel (``scripts/crossings.py --jobs 8`` on commit bfa9d9a). The extracted sink has 0.03 fF
+       from hold to vdda, flag and flagb together, read from its extracted netlist. The planted faults
+       sink_hold_capacitor_left_out and sink_track_switch_on_flagb take psrr_offnull to 39.9 dB and 39.6 dB.
    * - N2 (W2)
      - The held gate followed the column through the sink's gate-drain capacitance, 2.8 mV for 100 mV of column at
        tt, so the sink's output conductance rose to about 2 uS over the hold.
      - Column swing and column-to-column gain spread
      - The same hold capacitor shrinks the movement five times.
-     - column bench, figure hold_move_mv over the 230 mV line 4: HOLDFIG. colside bench, run by hand with
-       ``signoff sim signoff/column.toml colside``: the sink's output resistance over the hold ROUTFIG.
+     - column bench, figure hold_move_mv over the 230 mV line 4: 1.17 mV tt, 1.07 mV slow, 1.31 mV fast, against 2.8 mV for 100 mV of column before. colside bench, run by hand with
+       ``signoff sim signoff/column.toml colside``: the sink's output resistance over the hold 1.8 MOhm at tt and slow, against 5.9 MOhm and 5.2 MOhm while it tracks (schematic sink, before it was drawn).
    * - N3 (W3)
      - Strobes of line_start 1, 2, 5 and 250 clocks wide started 1, 2, 2 and 3 lines.
      - Extra lines, a second pixel reset of the same row
@@ -321,4 +321,4 @@ with every leaf block simulated from its extracted layout.
      - signoff/macro.toml lists every drawn leaf cell, ota, cmfb, lvlshift, colsink, bias and cds, with drc, lvs,
        pex and one short row on each block, and takes over from the OTA's own configuration. The strip and the
        cell of two strips join it in the next piece of work; the open item macro_strip carries them.
-     - ``signoff run signoff/macro.toml`` in CI: MACROFIG.
+     - ``signoff run signoff/macro.toml`` in CI: SIGNOFF PASS, drc, lvs and pex clean on all six cells, every block row met at tt, slow and fast, both layout faults caught by LVS.

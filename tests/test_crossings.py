@@ -98,9 +98,9 @@ def test_document_says_which_cells_come_from_layouts():
     assert netlist_sentence([], ["cds"]) == ("Every cell is simulated from its schematic, with estimated wire loads; "
                                              "no figure comes from a layout.")
     assert netlist_sentence(["ota", "cmfb"], ["cds", "bias"]) == (
-        "The cells ota and cmfb are simulated from their layouts, drawn by layout/ota.py and extracted by Magic with "
-        "capacitance only, and the other cells of the library, cds and bias, from their schematics with estimated wire "
-        "loads.")
+        "The cells ota and cmfb are simulated from their layouts, drawn by the block scripts under layout/ and "
+        "extracted by Magic with capacitance only, and the other cells of the library, cds and bias, from their "
+        "schematics with estimated wire loads.")
 
 
 def test_document_names_what_was_not_run_and_the_run_that_made_it():

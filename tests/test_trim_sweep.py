@@ -156,8 +156,9 @@ def test_document_names_the_run_and_where_the_netlists_come_from():
             "to spice/bias.sp.") in words
     assert "spice/bias.sp and spice/ota.sp changed while the run was under way, so its runs did not all read" in words
     assert "The run took 31 CPU minutes." in words
-    assert ("The cells ota and cmfb are simulated from their layouts, drawn by layout/ota.py and extracted by Magic with "
-            "capacitance only, and the other cells of the library, pixel3t and cds, from their schematics") in words
+    assert ("The cells ota and cmfb are simulated from their layouts, drawn by the block scripts under layout/ and "
+            "extracted by Magic with capacitance only, and the other cells of the library, pixel3t and cds, from their "
+            "schematics") in words
     assert "Every point ran and holds every limit." in words
 
 

@@ -32,7 +32,7 @@ def simple_table(header, rows):
     return [rule, line(cells[0]), rule, *map(line, cells[1:]), rule]
 
 
-def netlist_sentence(drawn, schematic, drawn_by="layout/ota.py"):
+def netlist_sentence(drawn, schematic, drawn_by="the block scripts under layout/"):
     """Say where the figures come from, for cells drawn and cells left as schematics."""
     extracted = f"drawn by {drawn_by} and extracted by Magic with capacitance only"
     if not drawn:

@@ -27,54 +27,67 @@ through both samples, so it carries one current in both, whatever ripple its ref
 
 ## Results
 
-The figures below come from one run, `.ci/run` on a clean clone of commit d4d469d with an empty HOME, which ran
-`signoff run signoff/column.toml` and `signoff run signoff/ota.toml` at the corners of the specification: tt
-(1.20 V, 27 C), slow (ss, 1.14 V, -20 C, wcs passives) and fast (ff, 1.26 V, 85 C, bcs passives). Both read
-SIGNOFF PASS. In every bench the OTA and CMFB are simulated from their extracted layouts (layout/ota.py, extracted
-by Magic with capacitance only) and every other block from its schematic with estimated wire loads. The model
-rows use the real-number model with parameters from block runs of those netlists; the sequencer rows run its RTL
-in Icarus, and the flow rows its routed layout. The last column names the bench.
+The figures below come from one run, `.ci/run` on a clean clone of commit 04814cc with an empty HOME, which ran
+`signoff run signoff/column.toml` and `signoff run signoff/macro.toml` side by side at the corners of the
+specification: tt (1.20 V, 27 C), slow (ss, 1.14 V, -20 C, wcs passives) and fast (ff, 1.26 V, 85 C, bcs
+passives). In every bench each block of the macro, OTA, CMFB, level shifter, column sink, bias and CDS network, is
+simulated from its extracted layout (the scripts under layout/, extracted by Magic with capacitance only); only the
+bench pixel is a schematic, and the wiring between the blocks is not drawn yet. The model rows use the real-number
+model with parameters from block runs of those netlists; the sequencer rows run its RTL in Icarus, and the flow
+rows its routed layout. macro.toml read SIGNOFF PASS. column.toml read SIGNOFF FAIL: two rows are missed, startup
+and model_agreement, both now in `signoff/pending` (see below). The last column names the bench.
 
 | Row | Limit | Worst figure | Where | Bench |
 |---|---|---|---|---|
-| column gain, whole column at typical, code 4 | 3.90 to 4.10 | 3.999 | tt | column |
-| column gain, whole column, code 4 | 3.80 to 4.20 | 3.977 | fast | column |
-| first line after power-up, and the line after a 2x over-range line, against the same level later | at most 1 mV | 0.031 mV | fast | column |
-| open-loop differential DC gain at the trimmed code | at least 50 dB | 53.8 dB | fast | trim |
-| column gain error after trim | within 0.75% | -0.295% | fast | trim |
+| column gain, whole column at typical, code 4 | 3.90 to 4.10 | 3.997 | tt | column |
+| column gain, whole column, code 4 | 3.80 to 4.20 | 3.974 | fast | column |
+| first line after power-up against the same level two lines later | at most 1 mV | **1.31 mV, missed** | tt | column |
+| open-loop differential DC gain at the trimmed code | at least 50 dB | 52.7 dB | fast | trim |
+| column gain error after trim | within 0.75% | 0.132% | slow | trim |
 | local loop gain gm23/gm3, largest over codes | at most 0.9 | 0.750 | slow | loopgain |
-| phase margin, differential, smallest over codes | at least 55 deg | 76.4 deg | slow | stability |
-| phase margin, common mode, smallest over codes | at least 55 deg | 75.0 deg | fast | stability |
-| settling to 0.1% of a 1 V step into 1 pF, slowest code | at most 1000 ns | 332 ns | slow | settle |
-| input-referred rejection of 1 MHz ripple on vdda, whole sampling cycles | at least 46 dB | 51.9 dB | slow | psrr |
-| the same over 16 mismatch samples | at least 46 dB | 52.1 dB | tt, sample 3 | psrr |
-| power, both supplies and the bias input | at most 160 uW | 69.1 uW | tt | column |
-| model column gain against the transistor column's at the same code | at most 0.3% | 0.016% | slow | model |
-| gain error after the trim search run on the model | within 0.75% | -0.300% | fast | model |
+| phase margin, differential, smallest over codes | at least 55 deg | 76.6 deg | slow | stability |
+| phase margin, common mode, smallest over codes | at least 55 deg | 75.5 deg | fast | stability |
+| settling to 0.1% of a 1 V step into 1 pF, slowest code | at most 1000 ns | 362 ns | fast | settle |
+| input-referred rejection of 1 MHz ripple on vdda, whole sampling cycles | at least 46 dB | 53.8 dB | slow | psrr |
+| the same over 16 mismatch samples | at least 46 dB | 51.2 dB | tt, sample 8 | psrr |
+| power, both supplies and the bias input | at most 160 uW | 69.4 uW | tt | column |
+| model column gain against the transistor column's at the same code | at most 0.3% | **0.460%, missed** | fast | model |
+| gain error after the trim search run on the model | within 0.75% | -0.346% | fast | model |
 | failures of the sequencer's self-checking bench | 0 | 0 | one run | sequencer |
 | unknown outputs after reset | 0 | 0 | one run | sequencer |
 | routing violations of the sequencer | 0 | 0 | one run | flow |
-| sequencer setup slack, slow and fast, 5% derate | at least 0 ns | 30.15 ns | slow | flow |
-| sequencer hold slack, slow and fast, 5% derate | at least 0 ns | 0.154 ns | fast | flow |
-| noise referred to the column line, a .noise estimate with the reset's stored noise (stretch) | at most 600 uV | 595 uV | fast | noise |
-| output offset sigma, untrimmed, 16 samples (stretch) | at most 3 mV | 0.526 mV | tt | offset |
-| gain error after trim at 85 C and 1.14 V (own) | within 0.75% | -0.383% | fast | trim |
-| DC gain at the trimmed code at 85 C and 1.14 V (own) | at least 50 dB | 52.95 dB | tt | trim |
-| output common-mode excursion during the step (own) | at most 50 mV | 36.3 mV | slow | settle |
-| phase margin in the one-clock hold windows, code 7 (own) | at least 45 deg | 50.2 deg | slow | stability |
-| phase margin of the offset-storing reset, smallest over codes (own) | at least 45 deg | 59.5 deg | fast | stability |
-| reset settled before the next reset sample (own) | at most 2160 ns | 1631 ns | slow | settle |
-| loop gain at code 7, geometric mean of both sides, 16 samples (own) | at most 0.9 | 0.786 | tt, sample 10 | loopgain |
-| rejection of ripple at 1.167 MHz, the CDS comb's peak (own) | at least 46 dB | 49.7 dB | slow | psrr |
-| OTA open-loop DC gain at code 7, OTA alone (own, ota.toml) | at least 50 dB | 54.9 dB | fast | core |
-| CMFB common-mode loop phase margin, CMFB alone (own, ota.toml) | at least 55 deg | 76.0 deg | fast | core |
+| sequencer setup slack, slow and fast, 5% derate | at least 0 ns | 30.19 ns | slow | flow |
+| sequencer hold slack, slow and fast, 5% derate | at least 0 ns | 0.144 ns | fast | flow |
+| noise referred to the column line, a .noise estimate with the reset's stored noise (stretch) | at most 600 uV | 519 uV | fast | noise |
+| output offset sigma, untrimmed, 16 samples (stretch) | at most 3 mV | 0.483 mV | tt | offset |
+| gain error after trim at 85 C and 1.14 V (own) | within 0.75% | -0.154% | fast | trim |
+| DC gain at the trimmed code at 85 C and 1.14 V (own) | at least 50 dB | 52.26 dB | fast | trim |
+| output common-mode excursion during the step (own) | at most 50 mV | 34.6 mV | slow | settle |
+| phase margin in the one-clock hold windows, code 7 (own) | at least 45 deg | 53.9 deg | slow | stability |
+| phase margin of the offset-storing reset, smallest over codes (own) | at least 45 deg | 57.8 deg | slow | stability |
+| reset settled before the next reset sample (own) | at most 2160 ns | 1644 ns | slow | settle |
+| loop gain at code 7, geometric mean of both sides, 16 samples (own) | at most 0.9 | 0.771 | tt, sample 13 | loopgain |
+| rejection of ripple at 1.167 MHz, the CDS comb's peak (own) | at least 46 dB | 50.7 dB | fast | psrr |
+| ramps of vdda after which the sink's hold is off its reference, 16 samples at each corner (own) | 0 | 0 | every sample | powerup |
+| OTA open-loop DC gain at code 7, OTA alone (own, macro.toml) | at least 50 dB | 54.9 dB | fast | core |
+| CMFB common-mode loop phase margin, CMFB alone (own, macro.toml) | at least 55 deg | 76.1 deg | fast | core |
+| level shifter's slowest edge into one sampling switch (own, macro.toml) | at most 4 ns | 0.878 ns | slow | lvlshift_block |
+| held gate's step per step of vdda, sink alone (own, macro.toml) | at most 300 ppm | 71 ppm | fast | colsink_block |
+| sink reference current of the bias alone (own, macro.toml) | 0.95 to 1.05 uA | 0.983 uA | tt | bias_block |
+| CDS transfer of a sampled difference into an ideal amplifier (own, macro.toml) | 4.031 to 4.039 | 4.038 | fast | cds_block |
 
 The psrr bench feeds ibias from a plain PMOS mirror on vdda and carries 2 fF of stray capacitance from vdda onto
-the sink's reference line and onto ibias. The OTA and CMFB layouts pass the kit's DRC, LVS and extraction in
-`signoff run signoff/ota.toml`. At the trim point (27 C, 1.20 V) the search picks code 4 at tt, 3 at slow and 6 at
-fast, so the range spans every process corner. The offset's mean over the 16 samples is 3.1 mV at code 7: a fixed
-shift of the dark level by the finite-gain error, the same at every column. The run took 46.0 minutes wall on 8
-cores, over the 30-minute aim, and 299.5 CPU minutes; `signoff/pending` carries it.
+the sink's reference line, onto ibias and onto the sink's held gate, until the strip is drawn. The six blocks pass
+the kit's DRC, LVS and extraction in `signoff run signoff/macro.toml`, and every planted fault is caught: the
+sink's hold capacitor left out takes psrr_offnull to 39.9 dB, the sink's track switch on the wrong latch output to
+39.6 dB. At the trim point (27 C, 1.20 V) the search picks code 4 at tt, 3 at slow and 5 at fast. The run took
+20.5 minutes wall on 8 cores and 135.9 CPU minutes (user plus system), against 30 minutes and 180 CPU minutes.
+
+Two rows of the specification are missed with every block extracted. The first line after power-up misses the
+level two lines later by 1.31 mV at tt, because the signal plate's power-up level reaches the held reset sample
+through 0.35 fF between the bottom plates; three attempts are recorded in the
+[design notes](doc/design_notes.rst). The model misses the transistor column by 0.46% at fast; no attempt is
+recorded yet. Both stand in `signoff/pending`.
 
 The trim procedure is proven at every process corner of the kit in [the trim sweep](doc/trim_sweep.rst), run
 outside CI with `make trim-sweep` on commit d4d469d, OTA and CMFB extracted. At 27 C and 1.20 V, with typical
@@ -88,15 +101,17 @@ supply and temperature extremes:
 | loop gain, largest side or mean, every code | at most 0.9 | 0.750 | every point |
 
 The block benches at five crossings of the specification's ranges are recorded in [the crossings](doc/crossings.rst),
-run with `scripts/crossings.py --jobs 5` on commit d4d469d, OTA and CMFB extracted. At the crossing of ss devices,
-bcs capacitors, -20 C, 1.14 V and vddpix 3.0 V, where the cancelling capacitor of the earlier sink reference had
-no margin, psrr_offnull reads 48.85 dB. Every other bench ran at every crossing and holds every row that applies
-there. The psrr bench failed at slow_cold_high_pixel (ss, -20 C, vddpix 3.6 V): its operating point at code 7
-could not be found, while code 0 read 49.3 dB at 1.167 MHz; `signoff/pending` carries it.
+run with `scripts/crossings.py --jobs 8` on commit bfa9d9a with every block of the macro extracted. psrr_offnull
+reads 50.1 dB at slow_cold_high_pixel (ss, -20 C, vddpix 3.6 V), where the bench now finds its operating point at
+every code, and 50.2 dB at slow_bcs_cold_low_supply (ss devices, bcs capacitors, -20 C, 1.14 V, vddpix 3.0 V).
+Every bench but one ran at every crossing and holds every row that applies there. The CDS block bench failed at
+every crossing, because it read its switches' on-resistance from device probes, which an extracted netlist does
+not have; it now reads them from node currents, and its crossings have not been run again. The layout scripts were
+refactored into one command line while the record ran, without changing a shape, which the record notes.
 
 ![Column gain against trim code at the trim point](doc/trim_gain.png)
 
-The plot is generated by `scripts/plot_trim.py` from the trim bench's logs of the `.ci/run` above.
+The plot is generated by `scripts/plot_trim.py` from the trim bench's logs of the `.ci/run` of commit d4d469d, before the blocks other than the OTA and CMFB were drawn.
 
 The [datasheet](doc/datasheet.rst) gives the pins, phases and trim procedure, every figure with the run that made
 it, the OTA's own figures and figures of merit beside the reference paper's, and curves of the loop gain, the
