@@ -159,12 +159,13 @@ runs outside CI, prints their input-referred errors as figures of their own, wit
 =================================  ===============================  =====================================
 reference ripple, 10 mV            input-referred error             figure of the bench
 =================================  ===============================  =====================================
-vrefp - vrefn, 1 MHz               2.44 to 2.45 mV (12.2 dB)        reference_error_uv, reference_db
-vicm, 1.167 MHz                    18.6 to 19.0 mV (-5.4 to -5.6    vicm_error_uv, vicm_db
+vrefp - vrefn, 1 MHz               2.45 to 2.46 mV (12.2 dB)        reference_error_uv, reference_db
+vicm, 1.167 MHz                    18.1 to 18.5 mV (-5.2 to -5.4    vicm_error_uv, vicm_db
                                    dB)
 =================================  ===============================  =====================================
 
-The figures are alike at tt, slow and fast (``.ci/run`` of commit d4d469d, OTA and CMFB extracted). The error of
+The figures are alike at tt, slow and fast (``signoff sim signoff/column.toml psrr_references --corner tt,slow,fast``
+on commit 91cbf70, every block extracted). The error of
 vrefp - vrefn is a quarter of its ripple, because it is sampled once and divided by the gain. The error of vicm is
 the difference of its two samples, 3.0 us apart, which at 1.167 MHz, the comb's peak, is about twice the ripple.
 
