@@ -229,6 +229,14 @@ def open_loop_gain_db(text):
     return 20 * math.log10(step_out / step_in)
 
 
+def measure_code(header, netlist, folder, code, names, temp=None, vdd=None):
+    """Column gain and open-loop DC gain in dB at one code, at the corner or at the given temperature and vdda."""
+    transient, open_loop = names
+    gain = gains_of(simulate(transient_deck(header, netlist, [code], temp, vdd), folder, transient), [code])[code]
+    dcgain = open_loop_gain_db(simulate(open_loop_deck(header, netlist, code, temp=temp, vdd=vdd), folder, open_loop))
+    return gain, dcgain
+
+
 def main():
     try:
         header, netlist, folder = (os.environ[f"SIGNOFF_{name}"] for name in ("HEADER", "NETLIST", "DIR"))
@@ -246,15 +254,12 @@ def main():
 
         # Measure the chosen code at the corner
         print(f"trim: code {code} at the corner", flush=True)
-        corner_gain = gains_of(simulate(transient_deck(header, netlist, [code]), folder, "corner"), [code])[code]
-        dcgain = open_loop_gain_db(simulate(open_loop_deck(header, netlist, code), folder, "open_loop"))
+        corner_gain, dcgain = measure_code(header, netlist, folder, code, ("corner", "open_loop"))
 
         # Measure the chosen code again where the output headroom is least
         print(f"trim: code {code} at {HOT_TEMP:g} C, {HOT_VDD:g} V", flush=True)
-        hot_deck = transient_deck(header, netlist, [code], HOT_TEMP, HOT_VDD)
-        hot_gain = gains_of(simulate(hot_deck, folder, "hot_low_supply"), [code])[code]
-        hot_open_loop = open_loop_deck(header, netlist, code, temp=HOT_TEMP, vdd=HOT_VDD)
-        hot_dcgain = open_loop_gain_db(simulate(hot_open_loop, folder, "hot_low_supply_open_loop"))
+        hot_gain, hot_dcgain = measure_code(header, netlist, folder, code,
+                                            ("hot_low_supply", "hot_low_supply_open_loop"), HOT_TEMP, HOT_VDD)
     except (TrimError, ResultError, SearchError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
