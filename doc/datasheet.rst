@@ -131,11 +131,11 @@ the sink tracks, and the first line needs no extra phase.
 
 The held gate carries a 2.4 pF MIM capacitor to vss, five times the sink's own gate. In the layout its vss bottom
 plate lies between hold and every device and wire below, and a vss TopMetal2 plane covers it, so wires above the
-macro cannot reach it. Over the 230 mV line 4 of the column bench the held gate moves 1.17 mV at tt, 1.07 mV at
-slow and 1.31 mV at fast between the two samples (figure hold_move_mv of the column bench in the CI run above,
-every block extracted). The sink's output resistance over the hold is 1.8 MOhm at tt and at slow, against 5.9 and
-5.2 MOhm while it tracks (colside bench, ``signoff sim signoff/column.toml colside``, schematic sink before it
-was drawn).
+macro cannot reach it. Over the 230 mV line 4 of the column bench the held gate moves 1.17 mV at tt, 1.07 mV at slow
+and 1.31 mV at fast between the two samples (figure hold_move_mv of the column bench in the CI run of commit
+04814cc, every block extracted). The sink's output resistance over the hold is 1.97 MOhm at tt, 1.92 MOhm at slow
+and 2.08 MOhm at fast, against 5.89, 5.20 and 6.84 MOhm while it tracks (colside bench, ``signoff sim
+signoff/column.toml colside --corner tt,slow,fast`` on commit c04b417, sink extracted).
 
 Bias input
 ----------

@@ -97,12 +97,13 @@ Top-plate ripple through the input reset gates
    gates 57.7 uV.
 
 Held gate on the sink's own gate capacitance
-   The sampled sink held its gate on its own 0.61 pF. With 2 fF of stray capacitance from vdda onto hold, the
-   psrr bench read 40.2 dB at 1.167 MHz at slow (schematic sink, OTA and CMFB extracted), against 46 dB, and the
-   column bench moved hold by 2.8 mV for 100 mV of column through the sink's gate-drain capacitance. A 2.4 pF MIM
-   capacitor from hold to vss, five times the gate, brought the same run to 49.2 dB, and the column bench now
-   moves hold by 1.17 mV over a 230 mV line at tt, every block extracted. In the layout the capacitor's vss bottom plate lies between hold's
-   top plate and every device and wire below, and a vss TopMetal2 plane covers it.
+   The sampled sink held its gate on its own 0.61 pF. With 2 fF of stray capacitance from vdda onto hold, the psrr
+   bench read 40.2 dB at 1.167 MHz at slow (schematic sink, OTA and CMFB extracted), against 46 dB, and the column
+   bench moved hold by 2.8 mV for 100 mV of column through the sink's gate-drain capacitance. A 2.4 pF MIM capacitor
+   from hold to vss, five times the gate, brought the same run to 49.2 dB, and the column bench now moves hold by
+   1.17 mV over a 230 mV line at tt, every block extracted (CI run of commit 04814cc). In the layout the capacitor's
+   vss bottom plate lies between hold's top plate and every device and wire below, and a vss TopMetal2 plane covers
+   it.
 
 Held sink in the block bench that never held
    The column side bench's held sink first carried 24 nA instead of 4 uA: with sr and amp both low at the

@@ -297,7 +297,7 @@ with every leaf block simulated from its extracted layout.
      - Column swing and column-to-column gain spread
      - The same hold capacitor shrinks the movement five times.
      - column bench, figure hold_move_mv over the 230 mV line 4: 1.17 mV tt, 1.07 mV slow, 1.31 mV fast, against 2.8 mV for 100 mV of column before. colside bench, run by hand with
-       ``signoff sim signoff/column.toml colside``: the sink's output resistance over the hold 1.8 MOhm at tt and slow, against 5.9 MOhm and 5.2 MOhm while it tracks (schematic sink, before it was drawn).
+       ``signoff sim signoff/column.toml colside``: the sink's output resistance over the hold 1.97 MOhm tt, 1.92 MOhm slow, 2.08 MOhm fast, against 5.89, 5.20 and 6.84 MOhm while it tracks (commit c04b417, sink extracted).
    * - N3 (W3)
      - Strobes of line_start 1, 2, 5 and 250 clocks wide started 1, 2, 2 and 3 lines.
      - Extra lines, a second pixel reset of the same row
