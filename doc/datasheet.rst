@@ -84,9 +84,11 @@ Phases
 The sequencer starts a line on a rising edge of ``line_start``: at the first clock edge that samples it high after
 an edge that sampled it low, so a strobe of any width is one request. A rising edge during a running line is held
 and starts its line at the edge where the running line ends, and further rising edges in that line merge into
-it. After reset, a ``line_start`` that is already high at the first clock counts as a rising edge. Between lines
-and in reset the sequencer waits with orst and ss high, so that the signal sample's plate follows the column from
-power-up. Times are from the start of the line.
+it. After reset, a ``line_start`` that is already high at the first clock counts as a rising edge.
+``line_start`` is sampled on the rising edge of the 25 MHz clock. Drive it from that clock, meeting setup and hold,
+or pass it through a synchronizer first: a change inside an edge's setup and hold window can lose the request.
+Between lines and in reset the sequencer waits with orst and ss high, so that the signal sample's plate follows the
+column from power-up. Times are from the start of the line.
 
 =============  ========================  =====================
 phase          on (us)                   off (us)
@@ -188,9 +190,9 @@ A pixel swing beyond 250 mV drives the outputs out of their 0.30 to 0.90 V range
 clamp. A line at twice full scale takes outp and outn to the rails, about 0 V and 1.15 V at typical in the run of
 the first landing that the design review records (document "Design review", section "Review of the first
 landing", finding T4). Your next stage must accept these levels on its inputs. orst resets the outputs at the end
-of every line, so the next line is not disturbed: in the column bench the line after a 2x over-range line reads the
-same level as the line before it within 0.026 mV at tt and 0.031 mV at fast, the worst corner (first_error_mv,
-OTA and CMFB extracted, ``.ci/run`` of commit d4d469d).
+of every line, but the next line keeps a small part of the over-range line. ``first_error_mv`` of the column bench,
+which compares the first line after power-up with the line after a 2x over-range line, reads 1.31 mV at tt (every
+block extracted, ``.ci/run`` of commit 04814cc). No bench separates the over-range part.
 
 Trim
 ----
@@ -232,7 +234,8 @@ temperature extremes. It records the result in the trim sweep record, ``doc/trim
    signoff/column.toml`` in ``.ci/run`` of commit d4d469d, OTA and CMFB extracted, other blocks schematic. The lines at 3.97 and
    4.03 are the limits of the gain error. Drawn by ``scripts/plot_trim.py``.
 
-At 27 C and 1.20 V the search picks code 4 at tt, 3 at slow and 6 at fast.
+In the trim bench of ``.ci/run`` on a clean clone of commit 04814cc, every block extracted, the search at 27 C and
+1.20 V picks code 4 at tt, 3 at slow and 5 at fast.
 
 Real-number model
 -----------------
@@ -579,8 +582,8 @@ OTA figures
 The OTA's own figures come from ``benches/ota_figures.sp``, which runs the OTA with its CMFB and bias alone, open
 loop. A servo through 1 TOhm sets the inputs' DC level, so that the output difference sits at its target and the
 input common mode at 0.70 V, and the signal is driven on top of it. Each output is loaded with a 1 pF cap_cmim,
-besides the CMFB's own sense network. The figures are taken at trim code 3, the code that the search picks at tt,
-with the OTA and CMFB extracted and the bias from its schematic.
+besides the CMFB's own sense network. The figures are taken at trim code 3, with the OTA and CMFB extracted and the
+bias from its schematic. The codes that the trim search picks are in the section "Trim".
 
 ======================================  ==============================================================
 figure                                  how it is measured
@@ -617,7 +620,7 @@ FOM_L, equation (21)                   88 (V/us) pF/mW            3,000 (V/us) p
 This OTA's figures come from ``signoff sim signoff/ota.toml ota_figures --corner tt`` on a clean clone of commit
 d4d469d, whose bench feeds ibias from the plain PMOS mirror of every bench. The same bench at the other codes and
 corners, with ``--at code=0,7`` and ``--corner slow`` or ``--corner fast``, gives the figures below. The code stays
-at 3 at slow and fast, although the search picks 3 and 6 there.
+at 3 at slow and fast.
 
 =============================  ==========  ==========  ==========  ============  ============
 figure                         tt, code 0  tt, code 3  tt, code 7  slow, code 3  fast, code 3

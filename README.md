@@ -173,10 +173,10 @@ Each configuration also plants a fault in a copy of the project and checks that 
 
 A pixel swing beyond 250 mV drives the outputs out of their range, because the output stage has no clamp. A
 line at twice full scale takes outp and outn to the rails, about 0 V and 1.15 V at typical in the design review's run of the first landing, and the next stage
-must accept that level on its inputs. orst resets the outputs at the end of every line, so the next line is not
-disturbed: in the column bench the line after a 2x over-range line reads the same level as the line before it
-within 0.026 mV at tt and 0.031 mV at worst, at fast (first_error_mv of the column bench, OTA and CMFB
-extracted, `signoff run signoff/column.toml` in `.ci/run` of commit d4d469d).
+must accept that level on its inputs. orst resets the outputs at the end of every line, but the next line keeps a
+small part of the over-range line. first_error_mv of the column bench, which compares the first line after
+power-up with the line after a 2x over-range line, reads 1.31 mV at tt (every block extracted,
+`signoff run signoff/column.toml` in `.ci/run` of commit 04814cc). No bench separates the over-range part.
 
 The sequencer (`rtl/sequencer.sv`) makes the phases from the 25 MHz clock. A line starts on a rising edge of
 `line_start`, so a strobe of any width is one request, and between lines the sequencer waits with orst and ss
